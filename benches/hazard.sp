@@ -1,0 +1,10 @@
+lamsearch-cam hazards: window edges, word reuse, reset mid-search, request gaps, search beside a write
+.param tclk=5n
+.include benches/macro.inc
+.include build/hazard/preset.ic
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/hazard/macro_bench.vvp"] delay=1e-12
+.save v(clk) v(vddv)
+.tran 20p {42*tclk}
+* lowest gated rail while searching
+.meas tran vddv_min min v(vddv) from={4*tclk} to={42*tclk}
+.end

@@ -1,0 +1,13 @@
+lamsearch-cam supply power: 40 random fast-mode keys after 8 warm-up keys
+.param tclk=5n
+.include benches/macro.inc
+.include build/power/preset.ic
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/power/macro_bench.vvp"] delay=1e-12
+.save v(clk) v(vddv) i(vdd) i(vctlload)
+* window of 40 transitions once the pipeline is full: edge n is at (n + 1) tclk / 2
+.param first_edge=16
+.tran 20p {34*tclk}
+.meas tran i_macro avg i(vdd) from={(first_edge+1)*tclk/2} to={(first_edge+41)*tclk/2}
+.meas tran i_control avg i(vctlload) from={(first_edge+1)*tclk/2} to={(first_edge+41)*tclk/2}
+.meas tran p_mw param='-vdd*(i_macro+i_control)*1e3'
+.end

@@ -1,0 +1,10 @@
+lamsearch-cam search: 12 words preset, 4 written, 16 keys (12 fast, 4 slow)
+.param tclk=5n
+.include benches/macro.inc
+.include build/search/preset.ic
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/search/macro_bench.vvp"] delay=1e-12
+.save v(clk) v(vddv)
+.tran 20p {30*tclk}
+* lowest gated rail while searching
+.meas tran vddv_min min v(vddv) from={4*tclk} to={30*tclk}
+.end

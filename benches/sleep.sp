@@ -1,0 +1,11 @@
+lamsearch-cam sleep current: 20 ns in power-down with the clock running
+.param tclk=5n
+.include benches/macro.inc
+.include build/sleep/preset.ic
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/sleep/macro_bench.vvp"] delay=1e-12
+.save v(clk) v(vddv) i(vdd)
+.tran 20p 50n
+.meas tran i_sleep avg i(vdd) from=30n to=50n
+.meas tran vddv_asleep max v(vddv) from=30n to=50n
+.meas tran i_ua param='-i_sleep*1e6'
+.end

@@ -1,0 +1,57 @@
+detff unit test, row of four flip-flops on one clock leaf
+* supplies, the row on its own source so its energy can be read
+vdut vdd 0 {vdd}
+vbench vb 0 {vdd}
+
+* stimulus through kit buffers on the bench supply
+vclk clks 0 pulse(0 {vdd} 2n 40p 40p 2.46n 5n)
+vrst rsts 0 pwl(0 {vdd} 5.7n {vdd} 5.74n 0 47.8n 0 47.84n {vdd} 49.3n {vdd} 49.34n 0)
+vd ds 0 pwl(0 0 8.25n 0 8.29n {vdd} 10.75n {vdd} 10.79n 0 13.25n 0 13.29n {vdd}
++ 18.25n {vdd} 18.29n 0 20.75n 0 20.79n {vdd} 35.75n {vdd} 35.79n 0 45.75n 0 45.79n {vdd})
+xbclk clk clks vb 0 sg13g2_buf_1
+xbrst rst rsts vb 0 sg13g2_buf_1
+xbd d ds vb 0 sg13g2_buf_1
+xbd4 d4 ds vb 0 sg13g2_inv_1
+
+* row: capture, two chained flip-flops and the match flip-flop
+xfirst d clk rst ck ckb mlr1 vdd 0 ml_first
+xff1 mlr1 ck ckb rst ff1 vdd 0 detff
+xff2 ff1 ck ckb rst ff2 vdd 0 detff
+xff4 d4 ck ckb rst q4 vdd 0 detff
+cw1 mlr1 0 3f
+cw2 ff1 0 3f
+cw3 ff2 0 3f
+cw4 q4 0 3f
+xl3 l3 ff2 vdd 0 sg13g2_inv_1
+xl4 l4 q4 vdd 0 sg13g2_inv_1
+
+.tran 5p 52n
+
+* clock to q, both edges, both polarities
+.meas tran tcq_fall_edge_qrise trig v(clk) val={vdd/2} fall=2 targ v(mlr1) val={vdd/2} rise=1
+.meas tran tcq_rise_edge_qfall trig v(clk) val={vdd/2} rise=3 targ v(mlr1) val={vdd/2} fall=1
+.meas tran tcq_fall_edge_qfall trig v(clk) val={vdd/2} fall=4 targ v(mlr1) val={vdd/2} fall=2
+.meas tran tcq_rise_edge_qrise trig v(clk) val={vdd/2} rise=5 targ v(mlr1) val={vdd/2} rise=3
+
+* no glitch on edges where d holds
+.meas tran q_high_min min v(mlr1) from=23n to=36.5n
+.meas tran q_low_max max v(mlr1) from=38n to=47n
+.meas tran ff2_high_min min v(ff2) from=28n to=41n
+
+* asynchronous clear and recapture
+.meas tran q_in_reset find v(mlr1) at=49.2n
+.meas tran q_after_reset find v(mlr1) at=50.3n
+
+* energy a cycle a flip-flop, row clock included
+.meas tran qtoggle integ i(vdut) from=7n to=22n
+.meas tran qclock integ i(vdut) from=26.9n to=36.9n
+.meas tran e_toggle_fj param='-qtoggle*vdd/12*1e15'
+.meas tran e_clock_only_fj param='-qclock*vdd/8*1e15'
+* clock leaf delays and slew
+.meas tran d_clk_ckb_r trig v(clk) val={vdd/2} rise=3 targ v(ckb) val={vdd/2} fall=3
+.meas tran d_ckb_ck_r trig v(ckb) val={vdd/2} fall=3 targ v(ck) val={vdd/2} rise=3
+.meas tran d_clk_ckb_f trig v(clk) val={vdd/2} fall=4 targ v(ckb) val={vdd/2} rise=4
+.meas tran d_ckb_ck_f trig v(ckb) val={vdd/2} rise=4 targ v(ck) val={vdd/2} fall=4
+.meas tran slew_clk trig v(clk) val={0.2*vdd} rise=3 targ v(clk) val={0.8*vdd} rise=3
+.meas tran slew_ck trig v(ck) val={0.2*vdd} rise=3 targ v(ck) val={0.8*vdd} rise=3
+.end

@@ -1,0 +1,80 @@
+power controller unit test, sleep entry and wake with the clock running
+* supplies, the controller on its own source
+vdut vdd 0 {vdd}
+vbench vb 0 {vdd}
+
+* stimulus through kit buffers, clock rises at 2 ns + k * 5 ns
+vclk clks 0 pulse(0 {vdd} 2n 40p 40p 2.46n 5n)
+vrst rsts 0 pwl(0 {vdd} 6n {vdd} 6.04n 0)
+vsleep sleeps 0 pwl(0 0 21n 0 21.04n {vdd} 57.3n {vdd} 57.34n 0 66n 0 66.04n {vdd} 80.1n {vdd} 80.14n 0)
+vidle idles 0 pwl(0 0 26n 0 26.04n {vdd} 57.3n {vdd} 57.34n 0 68n 0 68.04n {vdd} 80.1n {vdd} 80.14n 0)
+xbclk clk clks vb 0 sg13g2_buf_1
+xbrst rst rsts vb 0 sg13g2_buf_1
+xbsleep sleep sleeps vb 0 sg13g2_buf_1
+
+* controller outputs come from the gated rail and collapse with it
+xbidle idle idles vddv 0 sg13g2_buf_1
+xbrdy rdy vddv vddv 0 sg13g2_buf_1
+
+xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init iso_n ready mvalid hit m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vddv 0 pwr_ctrl
+
+* gated rail, decoupled core estimate and its average search current
+cvddv vddv 0 20p
+rvddv vddv 0 1.2k
+
+* next stages, core clock net, flip-flop clears, isolation fan-out and output pins
+cclkg clkg 0 60f
+cinit init 0 200f
+ciso iso_n 0 40f
+cready ready 0 5f
+cmv mvalid 0 5f
+chit hit 0 5f
+cm0 m0 0 5f
+cm1 m1 0 5f
+cm2 m2 0 5f
+cm3 m3 0 5f
+cm4 m4 0 5f
+cm5 m5 0 5f
+cm6 m6 0 5f
+cm7 m7 0 5f
+cm8 m8 0 5f
+cm9 m9 0 5f
+cm10 m10 0 5f
+cm11 m11 0 5f
+cm12 m12 0 5f
+cm13 m13 0 5f
+cm14 m14 0 5f
+cm15 m15 0 5f
+
+* replica of the header width at full drain voltage, for its share of the sleep current
+vrep vrepd 0 {vdd}
+xrep 0 vrepd vrepd vrepd sg13_lv_pmos w=240u l=0.13u
+
+.tran 10p 92n
+
+* awake, rail drop at the search current
+.meas tran vddv_drop_avg avg par('v(vdd)-v(vddv)') from=10n to=20n
+.meas tran t_power_on_init trig v(rst) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=1
+
+* power-down
+.meas tran vddv_asleep_max max v(vddv) from=36n to=56n
+.meas tran clkg_asleep_max max v(clkg) from=36n to=56n
+.meas tran ready_asleep_max max v(ready) from=36n to=56n
+.meas tran init_asleep_min min v(init) from=36n to=56n
+.meas tran i_sleep_avg avg i(vdut) from=36n to=56n
+.meas tran i_sleep_ua param='-i_sleep_avg*1e6'
+.meas tran i_header_leak_ua find par('-i(vrep)*1e6') at=50n
+
+* wake with sleep falling in the clock-high half
+.meas tran t_vddv_95 trig v(sleep) val={vdd/2} fall=1 targ v(vddv) val={0.95*vdd} rise=1
+.meas tran i_inrush_peak min i(vdut) from=57n to=62n
+.meas tran i_inrush_ma param='-i_inrush_peak*1e3'
+.meas tran t_wake_init trig v(sleep) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=2
+.meas tran wake_cycles param='t_wake_init/5n'
+.meas tran t_wake_ready trig v(sleep) val={vdd/2} fall=1 targ v(ready) val={vdd/2} rise=2
+
+* wake with sleep falling in the clock-low half
+.meas tran t_vddv_95_b trig v(sleep) val={vdd/2} fall=2 targ v(vddv) val={0.95*vdd} rise=2
+.meas tran t_wake_init_b trig v(sleep) val={vdd/2} fall=2 targ v(init) val={vdd/2} fall=3
+.meas tran wake_cycles_b param='t_wake_init_b/5n'
+.end

@@ -1,0 +1,10 @@
+lamsearch-cam wake-up: two power-downs, released after and before a rising edge, 16 searches
+.param tclk=5n
+.include benches/macro.inc
+.include build/wake/preset.ic
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/macro_bench.vvp"] delay=1e-12
+.save v(clk) v(vddv)
+.tran 20p {34*tclk}
+* lowest gated rail while searching
+.meas tran vddv_min min v(vddv) from={4*tclk} to={34*tclk}
+.end

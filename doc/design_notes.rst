@@ -1,0 +1,209 @@
+Design notes
+============
+
+These notes keep the reasons behind the first cut: the cell choice, the figures of each block from
+its own bench, the design failures met on the way with their causes and fixes, and the CPU time of
+every bench. Every figure names the deck that made it. All figures here are from schematics
+(transistors with the kit's junction areas and estimated wire loads); the array is not drawn yet.
+
+Cell choice
+-----------
+
+The first segment is a NAND chain of four 9T cells. The choice between NMOS and PMOS pass devices
+sets how strongly node b follows the search line, and so both the evaluate time and how well a
+mismatched ground-end bit stays off.
+
+Threshold against channel length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Thresholds were taken at constant current (100 nA x W/L, \|Vds\| = 50 mV, W = 1 um) with the deck
+``benches/study/vt_length.sp``. Vt falls with length for both devices, faster for NMOS.
+
+======== ============ ============ ============ ============
+L (um)   ss_cold n/p  sf_cold n/p  fs_hot n/p   ff_hot n/p
+======== ============ ============ ============ ============
+0.13     0.55 / 0.57  0.52 / 0.46  0.38 / 0.44  0.35 / 0.33
+0.25     0.44 / 0.49  0.41 / 0.42  0.25 / 0.39  0.22 / 0.31
+0.50     0.37 / 0.46  0.34 / 0.39  0.19 / 0.36  0.16 / 0.29
+1.00     0.33 / 0.45  0.30 / 0.37  0.15 / 0.35  0.13 / 0.27
+======== ============ ============ ============ ============
+
+Candidates on one row
+~~~~~~~~~~~~~~~~~~~~~
+
+Each candidate was built as one first-segment row (four cells, precharge, keeper, sense inverter
+and a gate load on ml1s) in ``benches/study/cell_row.sp``. The search lines come from 80 ps ramps
+through 500 ohm into 20 fF, with the rising line 100 ps after the falling one as the
+break-before-make pair gives. T1st is the time from the search line at 0.5 VDD to ML1 at 0.1 VDD
+with all four bits switching to a match. The hold figure is the lowest ML1 over the 2.25 ns
+transition when the precharge key missed only on bit 3 and the evaluated key misses only on bit 0,
+which is the worst case: the internal chain nodes start at ground and the ground-end b leaves the
+rail while the upper bits turn on. C(sl) is the charge one search line delivers into one cell on a
+rising edge, divided by VDD.
+
+============================== ========= ====== ====== ====== ======
+candidate                      figure    ss_c   sf_c   fs_h   ff_h
+============================== ========= ====== ====== ====== ======
+NMOS pass 0.3/0.13             T1st ns   none   none   0.91   0.74
+NMOS pass 0.3/0.5              T1st ns   none   none   0.69   0.59
+                               hold VDD  0.99   0.99   0.95   0.94
+PMOS pass 0.15/0.35            T1st ns   0.62   0.56   0.34   0.34
+                               hold VDD  0.87   0.90   0.13   0.58
+PMOS pass 0.15/1.0             T1st ns   0.82   0.74   0.50   0.48
+                               hold VDD  0.74   0.82   0.00   0.00
+PMOS pass 0.3/0.13             T1st ns   0.56   0.51   0.30   0.29
+                               hold VDD  0.90   0.92   0.65   0.78
+PMOS pass 0.4/0.13, 4 fF on    T1st ns   0.95   0.84   0.45   0.43
+ML1, keeper 0.15/0.7           hold VDD  0.95   0.95   0.85   0.89
+============================== ========= ====== ====== ====== ======
+
+"none" means ML1 never reached 0.1 VDD in the transition. C(sl) is 0.8 to 1.3 fF a cell for the
+minimum-length devices and 1.8 to 2.6 fF for the 0.5 um NMOS and 1 um PMOS pass devices.
+
+NMOS pass devices hold a miss well but leave a matched b too low to discharge ML1 at the cold
+corners, even at 0.5 um. PMOS pass devices evaluate fast everywhere. Their weakness is the moment
+after the edge: a ground-end b that was matched falls towards \|Vtp\| only as fast as its pass
+device can pull it, while the upper bits already conduct. A longer pass device makes this worse,
+not better, because its lower \|Vtp\| is outweighed by its weaker pull-down, so the miss is lost at
+fs_hot. Minimum length and a wider device (0.4 um) bring b down fastest.
+
+Choice
+~~~~~~
+
+The cell uses PMOS pass devices of 0.4/0.13 um and a 0.3/0.13 um match device. ML1 carries a
+gate capacitor (NMOS 0.6/0.5 um) besides its wire, and the keeper is a 0.15/0.5 um PMOS, which
+holds the miss above 0.75 VDD at fs_hot and keeps T1st under 1.2 ns at ss_cold. Note that the
+plan expected a longer-channel PMOS pass device; the row figures above are why minimum length
+was chosen.
+
+With this cell the row benches give, from the schematic (``benches/t1st.sp`` and
+``benches/mlmargin.sp``, one row with its search-line drivers, en_gen and ml_first; the miss and
+match figures are of the nominal run):
+
+======== ======= ============ ============= ============
+corner   t1st ns match_frac   miss_frac     SL edge ns
+======== ======= ============ ============= ============
+tt       0.570   2.3e-5       0.908         0.54
+ss_cold  1.055   3.2e-4       0.933         0.85
+ff_hot   0.444   1.1e-5       0.884         0.39
+sf_cold  0.895   2.2e-5       0.941         0.67
+fs_hot   0.482   1.7e-5       0.848         0.48
+======== ======= ============ ============= ============
+
+Twenty mismatch samples move miss_frac from 0.883 to 0.924 at tt and from 0.789 to 0.880 at fs_hot,
+the tightest corner. T1st at ss_cold is inside the 1.2 ns limit but above the 1.0 ns design target,
+and it trades against the hold capacitor and keeper that fs_hot needs.
+
+Blocks
+------
+
+Each block was first proven on its own deck in ``benches/unit`` with kit standard cells or
+series-resistor sources at its inputs and its real next stage as load. The figures are from
+``signoff sim`` of those decks.
+
+DETFF (``benches/unit/detff.sp``: four flip-flops on one row clock leaf, chained as mlr1, ff1, ff2)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk pin to q, four edge and data cases (ns)
+     - 0.18 to 0.29
+     - 0.30 to 0.48
+     - 0.13 to 0.20
+   * - energy a cycle a flop, data toggling every transition (fJ)
+     - 27.6
+     - 21.6
+     - 35.5
+   * - energy a cycle a flop, clock only (fJ)
+     - 11.9
+     - 9.4
+     - 15.1
+
+With random data about half the transitions toggle, so the flop takes about 20 fJ a cycle at tt,
+which is the budget of DR11. The clk-to-q figure includes the row's two-inverter clock leaf
+(0.14 ns at tt).
+
+Row logic (``benches/unit/row_logic.sp``: ml_first, self_prech and lg_match with a modelled ML1 and
+three four-device local chains)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - budget
+   * - en rise to local sense, evaluate and sense (ns)
+     - 0.49
+     - 1.34
+     - 0.33
+     - 1.5
+   * - en rise to ML1 at 0.9 VDD (ns)
+     - 0.25
+     - 0.48
+     - 0.18
+     - 1.0
+   * - missed local line during the next key's charge sharing (VDD)
+     - 0.80
+     - 0.85
+     - 0.76
+     - above 0.75
+
+Write path (``benches/unit/write.sp``): the word line rises in 0.13 ns (10 to 90 %) and a cell flips
+0.29 to 0.34 ns after the clock edge at sf_cold, against 1 ns.
+
+Power controller (``benches/unit/pwr_ctrl.sp``): init is released at the second clock edge after
+sleep falls for either clock phase (4.9 to 5.7 ns). The controller alone draws 0.185 uA in
+power-down at ff_hot.
+
+Design failures
+---------------
+
+Each entry is a failure met while building the first cut, its cause and its fix.
+
+DETFF clock-to-output too slow
+   Clock-to-output was 0.24 to 0.34 ns at tt because the row's second clock inverter gave an 85 ps
+   slope into four flops. The leaf inverters were widened (0.8/0.4 um and 1.2/0.6 um), which gives
+   0.18 to 0.29 ns. A wider output-select PMOS gained under 20 ps for 1 fJ and was not kept.
+
+Charge sharing on a missed local line
+   A local line that missed fell to 0.71 VDD when the next key turned its chain on with the foot off,
+   because the foot junction and the chain nodes had been discharged. The foot was narrowed from
+   1 um to 0.7 um and the keeper shortened from 0.5 um to 0.2 um, which holds 0.80 VDD at tt and 0.76
+   VDD at ff_hot. A keeper of 0.13 um stopped the line from evaluating at ss_cold, so 0.2 um is the
+   compromise between the two corners.
+
+Strong header on in power-down
+   The strong header's gate logic was wired as a NAND where a NOR was meant, so the header stayed on
+   in sleep and drew 1.7 mA. The gate was rewired as a NOR.
+
+Clamp too weak
+   A 2 um clamp took about 40 ns to empty the gated rail and left the rail's level-sense inverter at
+   mid-rail, drawing current in power-down. The clamp is 10 um wide.
+
+A gap after every directly loaded key
+   The controller loaded a key straight into the launch register only when no key had been shown in
+   the last three transitions, so the key that followed a directly loaded one went through the queue
+   and was shown one transition late. Every burst of searches then started with a 5 ns interval,
+   which the search bench counts as a slow key (fast rate 367 Msearch/s at the logic level). The
+   direct load is now allowed whenever the queue is empty and no issue is scheduled, with the same
+   nibble check against the last three shown keys that the queue uses.
+
+Two Icarus simulations in one ngspice run
+   The bench and the controller were first two d_cosim instances, each with its own Icarus
+   simulation. ngspice connected the second instance to the first one's design and reported 69
+   outputs against 0. Both now run as one Icarus design (``benches/macro_bench.sv``).
+
+A deck with no output line
+   ngspice in batch mode refuses a deck that has no ``.meas``, ``.print`` or ``.plot`` line, even when
+   the co-simulation prints the figures. Each whole-macro deck measures the lowest gated rail.
+
+CPU time
+--------
+
+CPU_TIME

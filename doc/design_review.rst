@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is
+a failing case worked through the plan, the fix adopted, and the bench or run that covers it. A
+finding marked *not covered yet* has its fix in the design but no run that exercises it so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - NMOS pass devices leave a matching compare node at VDD - Vtn (about 0.4 V at ss_cold), so a
+       full match never discharges ML1; long NMOS reach only about 0.69 V and load each search line
+       with about 190 fF. PMOS pass devices leave a mismatched node near \|Vtp\|, close to Vtn at
+       fs_hot.
+     - breaks t1st and power, risks ml_miss_high
+     - both candidates measured on one 4-cell row at four corners before sizing; the choice is in
+       the design notes (cell study)
+     - cell study in the design notes; t1st, mlmargin
+   * - DR2
+     - The local window (mlr1 and not ff1) moves after the edge while the next key's SL2 is already
+       moving, so a local line that missed key j evaluates key j+1 (row 0 holds 0x9A74, keys
+       0x9B74 then 0x0A05), or opens while key j-1 is still on the lines (row 15 holds 0xABC5, keys
+       0xABC7 then 0x0005).
+     - breaks search_correct at ff and fs
+     - a shared pulse en, low from each clock edge until the far-row search lines have settled, is
+       part of every local foot
+     - hazard (both patterns), every corner
+   * - DR3
+     - pre_n from a DETFF releases late and can glitch when mlr1, ff1 and ff2 switch together, so a
+       reused word is precharged wrongly (false miss, or a false match one search later).
+     - breaks search_correct
+     - precharge also gated by en
+     - hazard (a word reused four keys later, then a key of its nibble with other upper bits);
+       t1st (reuse right after precharge)
+   * - DR4
+     - Through the queue a key shows two transitions after acceptance, so a release of sleep just
+       after an edge answers the first search after more than 4 cycles.
+     - breaks wake_cycles
+     - ready follows the release of init; with an empty issue history a key is loaded straight into
+       the launch register at its acceptance edge
+     - wake, released after and before a rising edge; 45 % and 55 % duty *not covered yet*
+   * - DR5
+     - A clock gate or flip-flop clocked at 200 MHz in sleep takes 3 to 4 uA alone.
+     - breaks sleep_current
+     - a static gate held by the power-down state blocks clk; bench buffers have their own supply
+     - sleep, ff_hot
+   * - DR6
+     - A reset during t+1 of a hit clears the pipeline flip-flops, so pre_n never falls and ML1 stays
+       low; the same key issued again misses.
+     - breaks the exact-answer requirement
+     - rst acts as init: it forces precharge, holds SL1 idle and clears every DETFF
+     - hazard (reset during t+1 of a hit, then the same key)
+   * - DR7
+     - ready set only at rising edges admits two requests for one slot; a write behind slow keys is
+       overwritten by the next write.
+     - breaks search_errors
+     - ready is updated at both edges from the free slots; one write is held pending with ready low
+     - controller test (full queue with requests at every edge, write behind slow keys);
+       ctrl_tb *not built yet*
+   * - DR8
+     - Row 12's word line is still open when the bit lines take row 13's data.
+     - breaks function_tt
+     - word lines open only in a clock-high half; bit-line data moves only at rising edges
+     - search (rows 12 and 13 written back to back, every bit inverted, then searched)
+   * - DR9
+     - Read with T1st as the evaluate time, Eq. 2 gives m = 5.
+     - breaks model_eq1
+     - T in Eq. 1 and Eq. 2 is the transition; m = ceil(T2nd / T) + ceil(Tprec / T) = 3
+     - model bench *not built yet*
+   * - DR10
+     - About 13 whole-circuit runs of 6,000 transistors may exceed the CI time and signoff's run limit.
+     - erodes the CI time aim
+     - short decks, minutes set per bench, CPU time recorded
+     - CPU times in the design notes
+   * - DR11
+     - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
+     - breaks power
+     - a compact DETFF with the row's shared clock inverters
+     - power; DETFF unit deck
