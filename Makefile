@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
 
-.PHONY: all test check-generated test-ctrl test-bench signoff pending clean
+.PHONY: all test check-generated test-ctrl test-bench test-macro signoff pending clean
 
 all: $(BENCH_VVP) check-generated
 
@@ -27,13 +27,16 @@ check-generated:
 	python3 tools/gen_fixture.py build/macro.inc
 	cmp build/macro.inc benches/macro.inc
 
-test: all test-ctrl test-bench signoff pending
+test: all test-ctrl test-bench test-macro signoff pending
 
 test-ctrl:
 	bash tests/ctrl/run.sh
 
 test-bench:
 	bash tests/bench/run.sh
+
+test-macro:
+	bash tests/macro/run.sh
 
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -6,7 +6,9 @@ lamsearch-cam supply power: 40 random fast-mode keys after 8 warm-up keys
 .save v(clk) v(vddv) i(vdd) i(vctlload)
 * window of 40 transitions once the pipeline is full: edge n is at (n + 1) tclk / 2
 .param first_edge=16
-.tran 20p {34*tclk}
+* start from the preset words with every other node at 0 V: the reset that opens the scenario
+* settles the logic, and an operating point of the whole macro takes longer than the run
+.tran 20p {34*tclk} uic
 .meas tran i_macro avg i(vdd) from={(first_edge+1)*tclk/2} to={(first_edge+41)*tclk/2}
 .meas tran i_control avg i(vctlload) from={(first_edge+1)*tclk/2} to={(first_edge+41)*tclk/2}
 .meas tran p_mw param='-vdd*(i_macro+i_control)*1e3'

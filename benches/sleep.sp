@@ -4,7 +4,9 @@ lamsearch-cam sleep current: 20 ns in power-down with the clock running
 .include build/sleep/preset.ic
 .model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/sleep/macro_bench.vvp"] delay=1e-12
 .save v(clk) v(vddv) i(vdd)
-.tran 20p 50n
+* start from the preset words with every other node at 0 V: the reset that opens the scenario
+* settles the logic, and an operating point of the whole macro takes longer than the run
+.tran 20p 50n uic
 .meas tran i_sleep avg i(vdd) from=30n to=50n
 .meas tran vddv_asleep max v(vddv) from=30n to=50n
 .meas tran i_ua param='-i_sleep*1e6'

@@ -4,7 +4,9 @@ lamsearch-cam wake-up: two power-downs, released after and before a rising edge,
 .include build/wake/preset.ic
 .model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/macro_bench.vvp"] delay=1e-12
 .save v(clk) v(vddv)
-.tran 20p {34*tclk}
+* start from the preset words with every other node at 0 V: the reset that opens the scenario
+* settles the logic, and an operating point of the whole macro takes longer than the run
+.tran 20p {34*tclk} uic
 * lowest gated rail while searching
 .meas tran vddv_min min v(vddv) from={4*tclk} to={34*tclk}
 .end

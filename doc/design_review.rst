@@ -84,3 +84,50 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - breaks power
      - a compact DETFF with the row's shared clock inverters
      - power; DETFF unit deck
+
+A second review of the plan worked four more cases by reading; each was then run at the logic
+level first (``tests/macro``, the controller with a behavioural core) and, where it touches the
+transistors, in a whole-macro bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A key loaded straight into the launch register while an earlier key still waits in the queue
+       claims the same launch slot (key A shown, no request until E3, B accepted at E3, C at E4), so
+       one key is lost or the answers leave out of order.
+     - breaks the exact-answer requirement
+     - a key is loaded straight from the pins only when the queue is empty, no issue is scheduled
+       and its nibble was not shown in the last three transitions; otherwise it is queued
+     - controller test (request gaps of one to six transitions); hazard (gaps of one to six);
+       ``tests/macro``
+   * - R2
+     - The wake bench released sleep only just after an edge, which gives the gated rail about 5 ns
+       before init ends, and the controller, as a co-simulation, put no load on the rail.
+     - hides a wake failure
+     - the wake bench also releases sleep just before a rising edge; every whole-macro bench loads
+       the gated rail with the controller's estimated 5 pF and 3 kOhm (about 0.4 mA) until it is
+       routed
+     - wake, every corner
+   * - R3
+     - Sleep falling again before the drain ends started the wake sequence, whose init erased
+       accepted searches and a pending write.
+     - breaks the exact-answer requirement
+     - power-down is a latched state set by sleep and idle together; init runs only on leaving that
+       state, and a sleep request withdrawn before it simply lets the controller resume
+     - controller test (sleep released before idle); ``tests/macro`` drain scenario (releases at
+       three points of a drain); whole-macro run *not covered yet*
+   * - R4
+     - A search and a write to its word accepted at the same edge had no defined order, so the word
+       could match neither its old nor its new contents.
+     - breaks the exact-answer requirement
+     - a search accepted at the same edge as a write comes first and sees the old contents; the
+       write waits until that search has left the word pipelines
+     - controller test (search and write at one edge); hazard (0xABC5 searched as word 5 is
+       written to 0xABC6, then 0xABC6 searched)

@@ -2,68 +2,90 @@
 .subckt en_gen clk init sck sckb en VDD VSS
 
 * select clock tree, 17 drivers and the replica
-xc1p c1 clk VDD VDD sg13_lv_pmos w=2u l=0.13u
-xc1n c1 clk VSS VSS sg13_lv_nmos w=1u l=0.13u
-xc2p c2 c1 VDD VDD sg13_lv_pmos w=3u l=0.13u
-xc2n c2 c1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xc3p sckb c2 VDD VDD sg13_lv_pmos w=6u l=0.13u
-xc3n sckb c2 VSS VSS sg13_lv_nmos w=3u l=0.13u
-xc4p sck c1 VDD VDD sg13_lv_pmos w=6u l=0.13u       $ one stage ahead of sckb, the select tolerates the skew
-xc4n sck c1 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xc1p c1 clk VDD VDD sg13_lv_pmos w=4u l=0.13u         $ kept small, clk is the shared core clock net
+xc1n c1 clk VSS VSS sg13_lv_nmos w=2u l=0.13u
+xc2p c2 c1 VDD VDD sg13_lv_pmos w=6u l=0.13u
+xc2n c2 c1 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xc3p sckb c2 VDD VDD sg13_lv_pmos w=12u l=0.13u       $ 18 x 2.4 um of select gate and the wire
+xc3n sckb c2 VSS VSS sg13_lv_nmos w=6u l=0.13u
+xc4p sck c1 VDD VDD sg13_lv_pmos w=12u l=0.13u        $ one stage ahead of sckb, the select tolerates the skew
+xc4n sck c1 VSS VSS sg13_lv_nmos w=6u l=0.13u
 cwsck sck VSS 20f                                   $ wire estimate, 100 um across the driver row
 cwsckb sckb VSS 20f                                 $ wire estimate
 
 * replica driver and column
+* Each replica line carries 16 cells held with their pass device on, the heaviest a real line
+* can see. The cells are written through their access devices so their state is fixed at power-up.
 xrep sck sckb VDD VSS VDD VDD rsl rslb VDD VSS sl_driver
-xrc0 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc1 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc2 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc3 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc4 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc5 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc6 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc7 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc8 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc9 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc10 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc11 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc12 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc13 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc14 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
-xrc15 VDD VDD VSS rsl rslb VSS VSS VDD VSS cam_cell
+xra0 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra1 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra2 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra3 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra4 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra5 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra6 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra7 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra8 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra9 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra10 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra11 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra12 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra13 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra14 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra15 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xrb0 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb1 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb2 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb3 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb4 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb5 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb6 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb7 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb8 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb9 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb10 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb11 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb12 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb13 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb14 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb15 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 cwrsl rsl VSS 6.4f                                  $ wire estimate, as a column
 cwrslb rslb VSS 6.4f                                $ wire estimate
 
-* settle detect, low until the line chosen by sck has risen
-xdp1 dpa sck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xdp2 dpa rsl VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xdp3 busy sckb dpa VDD sg13_lv_pmos w=0.6u l=0.13u
-xdp4 busy rslb dpa VDD sg13_lv_pmos w=0.6u l=0.13u
-xdn1 busy sck dn1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xdn2 dn1 rsl VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdn3 busy sckb dn2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xdn4 dn2 rslb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* en clock branch
+* en takes clk itself for the rising edge and one light inverter for the falling edge, so it
+* turns off one or two gates after clk, well ahead of the select tree.
+xk1p k1 clk VDD VDD sg13_lv_pmos w=1.6u l=0.13u       $ small load on the shared clock net
+xk1n k1 clk VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* settle margin, delays the rise of en only
-xg1p g1 busy VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg1n g1 busy VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg2p g2 g1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg2n g2 g1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg3p g3 g2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg3n g3 g2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xg4p busyd g3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xg4n busyd g3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* settled lines, both low while init holds
+xr1p r1p init VDD VDD sg13_lv_pmos w=1.2u l=0.13u     $ strong pull-up against a weak pull-down sets a high trip point
+xr1q rsld rsl r1p VDD sg13_lv_pmos w=1.2u l=0.13u
+xr1n rsld rsl VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, trips late on the replica line
+xr1i rsld init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xr2p r2p init VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xr2q rslbd rslb r2p VDD sg13_lv_pmos w=1.2u l=0.13u
+xr2n rslbd rslb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xr2i rslbd init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* en = not (busy or busyd or init)
-xnp1 np1 busy VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xnp2 np2 busyd np1 VDD sg13_lv_pmos w=1.2u l=0.13u
-xnp3 enx init np2 VDD sg13_lv_pmos w=1.2u l=0.13u
-xnn1 enx busy VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnn2 enx busyd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnn3 enx init VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xe1p en1 enx VDD VDD sg13_lv_pmos w=1u l=0.13u
-xe1n en1 enx VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xe2p en en1 VDD VDD sg13_lv_pmos w=4u l=0.13u       $ 32 gate inputs over 16 rows
-xe2n en en1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-cwen en VSS 10f                                     $ wire estimate, 50 um along the row ends
+* settle margin, only the rise of en waits on it
+xd1p d1 rsld VDD VDD sg13_lv_pmos w=0.3u l=0.13u     $ minimum delay stages
+xd1n d1 rsld VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd2p nrsl d1 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ drives one input pair of the en gate
+xd2n nrsl d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xd3p d2 rslbd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xd3n d2 rslbd VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd4p nrslb d2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xd4n nrslb d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* en = (k1 or nrsl) nor-and (clk or nrslb), low from the edge until the chosen line has settled
+xep1 ep1 nrsl VDD VDD sg13_lv_pmos w=8u l=0.13u       $ series pair, 32 um of gate and the wire over 16 rows
+xep2 en k1 ep1 VDD sg13_lv_pmos w=8u l=0.13u
+xep3 ep2 nrslb VDD VDD sg13_lv_pmos w=4u l=0.13u      $ half of xep1, keeps the load on clk down
+xep4 en clk ep2 VDD sg13_lv_pmos w=4u l=0.13u
+xen1 en k1 en1 VSS sg13_lv_nmos w=6u l=0.13u         $ series pair, turns en off ahead of the lines
+xen2 en nrsl en1 VSS sg13_lv_nmos w=6u l=0.13u
+xen3 en1 clk VSS VSS sg13_lv_nmos w=6u l=0.13u
+xen4 en1 nrslb VSS VSS sg13_lv_nmos w=6u l=0.13u
+cwen en VSS 25f                                     $ wire estimate, along the 16 row ends
 .ends en_gen

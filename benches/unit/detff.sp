@@ -25,6 +25,33 @@ cw4 q4 0 3f
 xl3 l3 ff2 vdd 0 sg13g2_inv_1
 xl4 l4 q4 vdd 0 sg13g2_inv_1
 
+* hold rows on their own supply, clock high for 55 % of the cycle on one and low on the other
+vhold vh 0 {vdd}
+vclkh clkhs 0 pulse(0 {vdd} 2n 40p 40p 2.71n 5n)
+vclkl clkls 0 pulse(0 {vdd} 2n 40p 40p 2.21n 5n)
+vdh dhs 0 pulse(0 {vdd} 2.4n 40p 40p 2.71n 5n)
+vdl dls 0 pulse(0 {vdd} 2.4n 40p 40p 2.21n 5n)
+xbclkh clkh clkhs vb 0 sg13g2_buf_1
+xbclkl clkl clkls vb 0 sg13g2_buf_1
+xbdh dh dhs vb 0 sg13g2_buf_1
+xbdhn dhn dhs vb 0 sg13g2_inv_1
+xbdl dl dls vb 0 sg13g2_buf_1
+xbdln dln dls vb 0 sg13g2_inv_1
+
+* data flips 0.4 ns after each edge, so every closed latch holds against the opposite input
+xhigh dh clkh rst ckh ckbh qh0 vh 0 ml_first
+xhigh1 dhn ckh ckbh rst qh1 vh 0 detff
+xlow dl clkl rst ckl ckbl ql1 vh 0 ml_first
+xlow0 dln ckl ckbl rst ql0 vh 0 detff
+cwh0 qh0 0 3f
+cwh1 qh1 0 3f
+cwl0 ql0 0 3f
+cwl1 ql1 0 3f
+xlh0 lh0 qh0 vh 0 sg13g2_inv_1
+xlh1 lh1 qh1 vh 0 sg13g2_inv_1
+xll0 ll0 ql0 vh 0 sg13g2_inv_1
+xll1 ll1 ql1 vh 0 sg13g2_inv_1
+
 .tran 5p 52n
 
 * clock to q, both edges, both polarities
@@ -38,9 +65,20 @@ xl4 l4 q4 vdd 0 sg13g2_inv_1
 .meas tran q_low_max max v(mlr1) from=38n to=47n
 .meas tran ff2_high_min min v(ff2) from=28n to=41n
 
-* asynchronous clear and recapture
+* asynchronous clear, q held low from release to the next edge with d high, and recapture
 .meas tran q_in_reset find v(mlr1) at=49.2n
+.meas tran q_max_released max v(mlr1) from=49.3n to=49.6n
 .meas tran q_after_reset find v(mlr1) at=50.3n
+
+* dynamic hold for 2.75 ns, latch a while clkh is high, latch b while clkl is low
+.meas tran hold_a_high_end find v(xhigh.xcap.a) at=14.75n
+.meas tran hold_a_low_end find v(xhigh1.a) at=14.75n
+.meas tran hold_b_low_end find v(xlow.xcap.b) at=17n
+.meas tran hold_b_high_end find v(xlow0.b) at=17n
+.meas tran hold_q0_max_a max v(qh0) from=12.9n to=14.75n
+.meas tran hold_q1_min_a min v(qh1) from=12.9n to=14.75n
+.meas tran hold_q0_max_b max v(ql0) from=15.15n to=17n
+.meas tran hold_q1_min_b min v(ql1) from=15.15n to=17n
 
 * energy a cycle a flip-flop, row clock included
 .meas tran qtoggle integ i(vdut) from=7n to=22n

@@ -4,10 +4,15 @@ vdut vdd 0 {vdd}
 vbench vb 0 {vdd}
 
 * stimulus through kit buffers, clock rises at 2 ns + k * 5 ns
+* idle rises just after a rising edge at 27.1 and 112.1 ns, so pd has to wait for the clock to fall.
+* sleep falls just after a rising edge (57.3), just after a falling edge (80.1), just before a
+* rising edge (101.7) and just before a falling edge (124.2).
 vclk clks 0 pulse(0 {vdd} 2n 40p 40p 2.46n 5n)
 vrst rsts 0 pwl(0 {vdd} 6n {vdd} 6.04n 0)
-vsleep sleeps 0 pwl(0 0 21n 0 21.04n {vdd} 57.3n {vdd} 57.34n 0 66n 0 66.04n {vdd} 80.1n {vdd} 80.14n 0)
-vidle idles 0 pwl(0 0 26n 0 26.04n {vdd} 57.3n {vdd} 57.34n 0 68n 0 68.04n {vdd} 80.1n {vdd} 80.14n 0)
+vsleep sleeps 0 pwl(0 0 21n 0 21.04n {vdd} 57.3n {vdd} 57.34n 0 66n 0 66.04n {vdd} 80.1n {vdd} 80.14n 0
++ 88n 0 88.04n {vdd} 101.7n {vdd} 101.74n 0 110n 0 110.04n {vdd} 124.2n {vdd} 124.24n 0)
+vidle idles 0 pwl(0 0 27.1n 0 27.14n {vdd} 57.3n {vdd} 57.34n 0 68n 0 68.04n {vdd} 80.1n {vdd} 80.14n 0
++ 89.6n 0 89.64n {vdd} 101.7n {vdd} 101.74n 0 112.1n 0 112.14n {vdd} 124.2n {vdd} 124.24n 0)
 xbclk clk clks vb 0 sg13g2_buf_1
 xbrst rst rsts vb 0 sg13g2_buf_1
 xbsleep sleep sleeps vb 0 sg13g2_buf_1
@@ -18,8 +23,11 @@ xbrdy rdy vddv vddv 0 sg13g2_buf_1
 
 xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init iso_n ready mvalid hit m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vddv 0 pwr_ctrl
 
-* gated rail, decoupled core estimate and its average search current
-cvddv vddv 0 20p
+* gated rail, the core as measured by the vddv_load bench plus the controller estimate
+* The 1.2 kOhm stands for the controller (3 kOhm) and the average search current of the core
+* together, and is left on during wake-up to be on the safe side.
+cvddv vddv 0 2.1p
+cctl vddv 0 5p
 rvddv vddv 0 1.2k
 
 * next stages, core clock net, flip-flop clears, isolation fan-out and output pins
@@ -46,15 +54,21 @@ cm13 m13 0 5f
 cm14 m14 0 5f
 cm15 m15 0 5f
 
-* replica of the header width at full drain voltage, for its share of the sleep current
+* replica of both header devices at full drain voltage, for their share of the sleep current
 vrep vrepd 0 {vdd}
-xrep 0 vrepd vrepd vrepd sg13_lv_pmos w=240u l=0.13u
+xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=26u l=0.13u ng=8
+xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=100u l=0.13u ng=25
 
-.tran 10p 92n
+.tran 10p 134n
 
 * awake, rail drop at the search current
 .meas tran vddv_drop_avg avg par('v(vdd)-v(vddv)') from=10n to=20n
 .meas tran t_power_on_init trig v(rst) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=1
+
+* power-down entry with idle just after a rising edge, last clkg high phase
+.meas tran t_pd_clear trig v(sleep) val={vdd/2} fall=1 targ v(xdut.pd) val={vdd/2} fall=1
+.meas tran clkg_last_high trig v(clkg) val={vdd/2} rise=6 targ v(clkg) val={vdd/2} fall=6
+.meas tran t_pd_set trig v(idle) val={vdd/2} rise=1 targ v(xdut.pd) val={vdd/2} rise=1
 
 * power-down
 .meas tran vddv_asleep_max max v(vddv) from=36n to=56n
@@ -65,16 +79,36 @@ xrep 0 vrepd vrepd vrepd sg13_lv_pmos w=240u l=0.13u
 .meas tran i_sleep_ua param='-i_sleep_avg*1e6'
 .meas tran i_header_leak_ua find par('-i(vrep)*1e6') at=50n
 
-* wake with sleep falling in the clock-high half
+* wake, sleep falling just after a rising edge
 .meas tran t_vddv_95 trig v(sleep) val={vdd/2} fall=1 targ v(vddv) val={0.95*vdd} rise=1
 .meas tran i_inrush_peak min i(vdut) from=57n to=62n
 .meas tran i_inrush_ma param='-i_inrush_peak*1e3'
 .meas tran t_wake_init trig v(sleep) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=2
+.meas tran wake_margin param='t_wake_init-t_vddv_95'
 .meas tran wake_cycles param='t_wake_init/5n'
-.meas tran t_wake_ready trig v(sleep) val={vdd/2} fall=1 targ v(ready) val={vdd/2} rise=2
+.meas tran t_wake_ready trig v(sleep) val={vdd/2} fall=1 targ v(ready) val={vdd/2} rise=1 td=57n
 
-* wake with sleep falling in the clock-low half
+* wake, sleep falling just after a falling edge
 .meas tran t_vddv_95_b trig v(sleep) val={vdd/2} fall=2 targ v(vddv) val={0.95*vdd} rise=2
+.meas tran i_inrush_peak_b min i(vdut) from=80n to=85n
+.meas tran i_inrush_ma_b param='-i_inrush_peak_b*1e3'
 .meas tran t_wake_init_b trig v(sleep) val={vdd/2} fall=2 targ v(init) val={vdd/2} fall=3
+.meas tran wake_margin_b param='t_wake_init_b-t_vddv_95_b'
 .meas tran wake_cycles_b param='t_wake_init_b/5n'
+
+* wake, sleep falling just before a rising edge
+.meas tran t_vddv_95_c trig v(sleep) val={vdd/2} fall=3 targ v(vddv) val={0.95*vdd} rise=3
+.meas tran i_inrush_peak_c min i(vdut) from=101.5n to=106.5n
+.meas tran i_inrush_ma_c param='-i_inrush_peak_c*1e3'
+.meas tran t_wake_init_c trig v(sleep) val={vdd/2} fall=3 targ v(init) val={vdd/2} fall=4
+.meas tran wake_margin_c param='t_wake_init_c-t_vddv_95_c'
+.meas tran wake_cycles_c param='t_wake_init_c/5n'
+
+* wake, sleep falling just before a falling edge
+.meas tran t_vddv_95_d trig v(sleep) val={vdd/2} fall=4 targ v(vddv) val={0.95*vdd} rise=4
+.meas tran i_inrush_peak_d min i(vdut) from=124n to=129n
+.meas tran i_inrush_ma_d param='-i_inrush_peak_d*1e3'
+.meas tran t_wake_init_d trig v(sleep) val={vdd/2} fall=4 targ v(init) val={vdd/2} fall=5
+.meas tran wake_margin_d param='t_wake_init_d-t_vddv_95_d'
+.meas tran wake_cycles_d param='t_wake_init_d/5n'
 .end
