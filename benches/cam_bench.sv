@@ -1,5 +1,7 @@
 // Whole-circuit stimulus and scoreboard
-`timescale 1ps/1ps
+// Times are kept in ps. The 10 ps resolution keeps ngspice's co-simulation from reporting the
+// few-ps steps back in time that a rejected analog time point causes.
+`timescale 1ns/10ps
 
 module cam_bench #(
     parameter int HOLD_PS = 400
@@ -206,7 +208,7 @@ module cam_bench #(
       wait_edges = first;
       knocking = count == 3;
       knock_key = second[15:0];
-      sleep <= #(HOLD_PS) 1'b1;
+      sleep <= #(HOLD_PS / 1000.0) 1'b1;
     end else if (op == "gap" || op == "reset" || op == "end") begin
       chain_break = 1'b1;
       count = $sscanf(text, "%s %d", op, first);
@@ -244,13 +246,13 @@ module cam_bench #(
   endtask
 
   // The first answer after a wake counts from the strobe's rise at the pins
-  always @(posedge mvalid) strobe_rise_ps = $realtime;
+  always @(posedge mvalid) strobe_rise_ps = $realtime * 1000.0;
 
   // One step a clock edge
   always @(clk) begin : step
     real  now_ps;
     logic rising;
-    now_ps = $realtime;
+    now_ps = $realtime * 1000.0;
     rising = clk === 1'b1;
     edge_count++;
     if (rising) begin
@@ -309,12 +311,12 @@ module cam_bench #(
         wake_waiting = 1'b0;
         wake_number++;
         wake_fall_ps = now_ps + wake_offset_ps;
-        sleep <= #(wake_offset_ps) 1'b0;
+        sleep <= #(wake_offset_ps / 1000.0) 1'b0;
       end else if (rising != wake_on_rise && wake_offset_ps < 0) begin
         wake_waiting = 1'b0;
         wake_number++;
         wake_fall_ps = now_ps + (rising ? high_ps : low_ps) + wake_offset_ps;
-        sleep <= #((rising ? high_ps : low_ps) + wake_offset_ps) 1'b0;
+        sleep <= #(((rising ? high_ps : low_ps) + wake_offset_ps) / 1000.0) 1'b0;
       end
     end
 
@@ -329,7 +331,7 @@ module cam_bench #(
     if (wait_edges == 0) knocking = 1'b0;
     while (pending == IDLE_OP && wait_edges == 0 && reset_edges == 0 && !wake_waiting && !garbled && !finished)
       next_command();
-    if (reset_edges > 0) rst <= #(HOLD_PS) 1'b1;
+    if (reset_edges > 0) rst <= #(HOLD_PS / 1000.0) 1'b1;
     if (finished && wait_edges == 0) begin
       report();
       finished = 1'b0;
@@ -337,11 +339,11 @@ module cam_bench #(
     end
 
     // Present the request for the next edge (a write only for a rising edge)
-    sreq <= #(HOLD_PS) pending == SEARCH_OP || pending == BOTH_OP && !rising || knocking && sleep;
-    key <= #(HOLD_PS) knocking ? knock_key : pending_key;
-    we <= #(HOLD_PS) (pending == WRITE_OP || pending == BOTH_OP) && !rising;
-    waddr <= #(HOLD_PS) pending_address;
-    wdata <= #(HOLD_PS) pending_data;
+    sreq <= #(HOLD_PS / 1000.0) pending == SEARCH_OP || pending == BOTH_OP && !rising || knocking && sleep;
+    key <= #(HOLD_PS / 1000.0) knocking ? knock_key : pending_key;
+    we <= #(HOLD_PS / 1000.0) (pending == WRITE_OP || pending == BOTH_OP) && !rising;
+    waddr <= #(HOLD_PS / 1000.0) pending_address;
+    wdata <= #(HOLD_PS / 1000.0) pending_data;
   end
 
 endmodule

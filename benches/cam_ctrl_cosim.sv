@@ -1,5 +1,5 @@
 // Controller wrapper for d_cosim
-`timescale 1ps/1ps
+`timescale 1ns/10ps
 
 module cam_ctrl_cosim (
     input  wire        clk,
@@ -24,7 +24,7 @@ module cam_ctrl_cosim (
 );
 
     // sg13g2_dfrbpq_1 CLK to Q, typ 1.20 V 25 C library, 0.1 ns clock slew, 1 to 5 fF load: 0.19 to 0.21 ns
-    localparam int CLOCK_TO_Q = 200;
+    localparam real CLOCK_TO_Q = 0.2;
 
     wire [3:0]  s1a_now, s1b_now;
     wire        v1a_now, v1b_now;

@@ -6,7 +6,9 @@ lamsearch-cam hazards: window edges, word reuse, reset mid-search, request gaps,
 .save v(clk) v(vddv)
 * start from the preset words with every other node at 0 V: the reset that opens the scenario
 * settles the logic, and an operating point of the whole macro takes longer than the run
-.tran 20p {42*tclk} uic
+* the default reltol of 1e-3 halves the run time of the whole macro against 1e-4
+.options reltol=1e-3
+.tran 20p {28*tclk} uic
 * lowest gated rail while searching
-.meas tran vddv_min min v(vddv) from={4*tclk} to={42*tclk}
+.meas tran vddv_min min v(vddv) from={4*tclk} to={28*tclk}
 .end

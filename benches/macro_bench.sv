@@ -1,5 +1,5 @@
 // Stimulus, scoreboard and input controller in one co-simulation
-`timescale 1ps/1ps
+`timescale 1ns/10ps
 
 module macro_bench (
     input  wire        clk,

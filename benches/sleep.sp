@@ -6,6 +6,8 @@ lamsearch-cam sleep current: 20 ns in power-down with the clock running
 .save v(clk) v(vddv) i(vdd)
 * start from the preset words with every other node at 0 V: the reset that opens the scenario
 * settles the logic, and an operating point of the whole macro takes longer than the run
+* the default reltol of 1e-3 halves the run time of the whole macro against 1e-4
+.options reltol=1e-3
 .tran 20p 50n uic
 .meas tran i_sleep avg i(vdd) from=30n to=50n
 .meas tran vddv_asleep max v(vddv) from=30n to=50n

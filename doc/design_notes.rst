@@ -103,6 +103,11 @@ series-resistor sources at its inputs and its real next stage as load. The figur
 
 DETFF (``benches/unit/detff.sp``: four flip-flops on one row clock leaf, chained as mlr1, ff1, ff2)
 
+The flop has 22 transistors: a local clear inverter, two clocked-inverter latches of opposite phase
+and two clocked inverters that drive q from whichever latch is closed. The latch nodes are dynamic
+while closed, which is safe because the core clock never stops while a flop holds state (init
+clears every flop whenever the clock gate is shut).
+
 .. list-table::
    :header-rows: 1
 
@@ -110,22 +115,29 @@ DETFF (``benches/unit/detff.sp``: four flip-flops on one row clock leaf, chained
      - tt
      - ss_cold
      - ff_hot
-   * - clk pin to q, four edge and data cases (ns)
-     - 0.18 to 0.29
-     - 0.30 to 0.48
-     - 0.13 to 0.20
-   * - energy a cycle a flop, data toggling every transition (fJ)
-     - 27.6
-     - 21.6
-     - 35.5
-   * - energy a cycle a flop, clock only (fJ)
-     - 11.9
-     - 9.4
-     - 15.1
+     - sf_cold
+     - fs_hot
+   * - clk pin to q, worst of four edge and data cases (ns)
+     - 0.243
+     - 0.396
+     - 0.178
+     - 0.330
+     - 0.218
+   * - energy a cycle a flop, random data (fJ)
+     - 17.6
+     - 13.7
+     - 22.8
+     - 14.1
+     - 21.9
+   * - closed latch node held low after 2.75 ns (V)
+     - 0.12
+     - 0.10
+     - 0.13
+     - 0.10
+     - 0.13
 
-With random data about half the transitions toggle, so the flop takes about 20 fJ a cycle at tt,
-which is the budget of DR11. The clk-to-q figure includes the row's two-inverter clock leaf
-(0.14 ns at tt).
+The energy meets the 20 fJ budget of DR11 at tt. The clk-to-q figure includes the row's
+two-inverter clock leaf.
 
 Row logic (``benches/unit/row_logic.sp``: ml_first, self_prech and lg_match with a modelled ML1 and
 three four-device local chains)
@@ -157,9 +169,56 @@ three four-device local chains)
 Write path (``benches/unit/write.sp``): the word line rises in 0.13 ns (10 to 90 %) and a cell flips
 0.29 to 0.34 ns after the clock edge at sf_cold, against 1 ns.
 
-Power controller (``benches/unit/pwr_ctrl.sp``): init is released at the second clock edge after
-sleep falls for either clock phase (4.9 to 5.7 ns). The controller alone draws 0.185 uA in
-power-down at ff_hot.
+Search-line driver and en (``benches/t1st.sp``, with the full select-clock and column loads on a
+study deck): the far-row line reaches 0.9 VDD 0.44 ns after the clock edge at tt and 0.68 ns at
+ss_cold, against a plan budget of 0.35 ns, and en rises 0.66 ns and 1.05 ns after the edge, against
+0.45 ns. en tracks the replica column with at least 0.15 ns of margin over the slowest line at
+every corner.
+
+Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
+five rail levels), so with the controller's estimated 5 pF the header charges about 7.1 pF.
+
+Power controller (``benches/unit/pwr_ctrl.sp``, 7.1 pF and 1.2 kOhm on VDDV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - sleep fall to VDDV at 0.95 VDD (ns)
+     - 2.16
+     - 3.59
+     - 1.47
+     - 2.59
+     - 1.92
+   * - peak in-rush (mA)
+     - 6.15
+     - 3.54
+     - 9.23
+     - 4.98
+     - 8.63
+   * - least margin from VDDV good to init release (ns)
+     - 1.22
+     - 0.10
+     - 1.76
+     - 0.93
+     - 1.38
+   * - VDDV drop awake at about 1 mA (mV)
+     - 15.8
+     - 17.9
+     - 13.4
+     - 13.6
+     - 17.9
+
+init is released at the second clock edge after power-down ends, for sleep falling just after or
+just before either clock edge. The 2 ns rail rise of the plan is met only at the fast corners: the
+header's current at ff_hot is about 2.6 times that at ss_cold, so with in-rush held under 10 mA at
+ff_hot the rail needs 3.6 ns at ss_cold, which still ends before init is released. In power-down
+at ff_hot the controller draws 0.55 uA with the clock running, 0.44 uA of it through the header.
 
 Design failures
 ---------------
@@ -193,6 +252,27 @@ A gap after every directly loaded key
    which the search bench counts as a slow key (fast rate 367 Msearch/s at the logic level). The
    direct load is now allowed whenever the queue is empty and no issue is scheduled, with the same
    nibble check against the last three shown keys that the queue uses.
+
+Wide single-finger devices
+   The kit's model gives a single very wide finger far too little current: one 40 um PMOS finger
+   gave 3.6 mA where ten fingers of 4 um give 8.2 mA, and the header's off-state leakage came out
+   a hundred times low. The header, clamp and the wide drivers of the power controller are drawn
+   with ``ng=`` fingers of 4 um or less.
+
+A runt clock pulse at power-down entry
+   The power-down state was set as soon as sleep and idle were both high. idle rises just after a
+   clock edge, so the state could cut a high phase of the gated clock to 0.35 ns. The state is now
+   set only while clk is low, and the gated clock's last high phase is a full 2.5 ns.
+
+Whole-macro operating point
+   The operating point of the whole macro was still in gmin stepping after 45 minutes. The
+   whole-macro decks start the transient from the preset words with every other node at 0 V
+   (``uic``); the reset at the start of every scenario settles the logic.
+
+A larger time step with the co-simulation
+   A maximum step of 100 ps with reltol = 1e-3 stopped with a time reversal in the Icarus shim,
+   because ngspice rejected a time point after the digital side had moved on. The decks keep 20 ps
+   and reltol = 1e-4.
 
 Two Icarus simulations in one ngspice run
    The bench and the controller were first two d_cosim instances, each with its own Icarus

@@ -1,5 +1,5 @@
 // CAM input controller
-`timescale 1ps/1ps
+`timescale 1ns/10ps
 
 module cam_ctrl (
     input  logic        clk,

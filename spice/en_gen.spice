@@ -58,27 +58,29 @@ cwrslb rslb VSS 6.4f                                $ wire estimate
 xk1p k1 clk VDD VDD sg13_lv_pmos w=1.6u l=0.13u       $ small load on the shared clock net
 xk1n k1 clk VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* settled lines, both low while init holds
-xr1p r1p init VDD VDD sg13_lv_pmos w=1.2u l=0.13u     $ strong pull-up against a weak pull-down sets a high trip point
-xr1q rsld rsl r1p VDD sg13_lv_pmos w=1.2u l=0.13u
-xr1n rsld rsl VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, trips late on the replica line
-xr1i rsld init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xr2p r2p init VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xr2q rslbd rslb r2p VDD sg13_lv_pmos w=1.2u l=0.13u
-xr2n rslbd rslb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xr2i rslbd init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* settle detect, a weak pull-down trips high on the replica line
+xr1p rsln rsl VDD VDD sg13_lv_pmos w=1.2u l=0.13u     $ strong pull-up against the minimum pull-down
+xr1n rsln rsl VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, trips late on the replica line
+xr2p rslbn rslb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xr2n rslbn rslb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* settle margin, only the rise of en waits on it
-xd1p d1 rsld VDD VDD sg13_lv_pmos w=0.3u l=0.13u     $ minimum delay stages
-xd1n d1 rsld VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd2p nrsl d1 VDD VDD sg13_lv_pmos w=1u l=0.13u       $ drives one input pair of the en gate
-xd2n nrsl d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xd3p d2 rslbd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xd3n d2 rslbd VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd4p nrslb d2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xd4n nrslb d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* settled and not init
+xs1p s1p init VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ series pair, only sets the settle margin
+xs1q rset rsln s1p VDD sg13_lv_pmos w=0.6u l=0.13u
+xs1n rset rsln VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
+xs1i rset init VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
+xs2p s2p init VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xs2q rsetb rslbn s2p VDD sg13_lv_pmos w=0.6u l=0.13u
+xs2n rsetb rslbn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xs2i rsetb init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* en = (k1 or nrsl) nor-and (clk or nrslb), low from the edge until the chosen line has settled
+* busy per phase, high from the edge and while init holds
+xd1p nrsl rset VDD VDD sg13_lv_pmos w=1u l=0.13u      $ drives one input pair of the en gate
+xd1n nrsl rset VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xd2p nrslb rsetb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xd2n nrslb rsetb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* en, low from each clk edge until the line chosen by the clock has settled
 xep1 ep1 nrsl VDD VDD sg13_lv_pmos w=8u l=0.13u       $ series pair, 32 um of gate and the wire over 16 rows
 xep2 en k1 ep1 VDD sg13_lv_pmos w=8u l=0.13u
 xep3 ep2 nrslb VDD VDD sg13_lv_pmos w=4u l=0.13u      $ half of xep1, keeps the load on clk down

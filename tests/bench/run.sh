@@ -51,29 +51,32 @@ absent() {
   fi
 }
 
+# The ideal macro answers slow keys later than the controller, so its searches wait longer at the end.
+sed 's/^end .*/end 24/' tests/cases/search.txt > "$out/search.txt"
+
 echo "scoreboard: clean search sequence"
-run clean tests/cases/search.txt
+run clean "$out/search.txt"
 expect clean correct 16 16
 expect clean errors 0 0
 expect clean slow_keys 4 4
 expect clean fast_msps 399.9 400.1
 
 echo "scoreboard: faster clock doubles nothing but the rate"
-run fast_clock tests/cases/search.txt -Ptop.HALF_PS=2000
+run fast_clock "$out/search.txt" -Ptop.HALF_PS=2000
 expect fast_clock fast_msps 499.9 500.1
 expect fast_clock correct 16 16
 
 echo "scoreboard: one wrong vector"
-run corrupt tests/cases/search.txt -Ptop.CORRUPT=5
+run corrupt "$out/search.txt" -Ptop.CORRUPT=5
 expect corrupt correct 15 15
 expect corrupt errors 1 1
 
 echo "scoreboard: one answer missing"
-run drop tests/cases/search.txt -Ptop.DROP=7
+run drop "$out/search.txt" -Ptop.DROP=7
 expect drop errors 1 16
 
 echo "scoreboard: one strobe too many"
-run extra tests/cases/search.txt -Ptop.EXTRA=3
+run extra "$out/search.txt" -Ptop.EXTRA=3
 expect extra errors 1 16
 
 echo "scoreboard: wake latency, worst of two wakes in either order"

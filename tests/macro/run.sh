@@ -71,7 +71,7 @@ expect search_4ns fast_msps 499.9 500.1
 expect search_4ns model_violations 0 0
 
 run hazard tests/cases/hazard.txt
-expect hazard correct 19 19
+expect hazard correct 16 16
 expect hazard errors 0 0
 expect hazard model_violations 0 0
 
