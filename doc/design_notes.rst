@@ -169,11 +169,55 @@ three four-device local chains)
 Write path (``benches/unit/write.sp``): the word line rises in 0.13 ns (10 to 90 %) and a cell flips
 0.29 to 0.34 ns after the clock edge at sf_cold, against 1 ns.
 
-Search-line driver and en (``benches/t1st.sp``, with the full select-clock and column loads on a
-study deck): the far-row line reaches 0.9 VDD 0.44 ns after the clock edge at tt and 0.68 ns at
-ss_cold, against a plan budget of 0.35 ns, and en rises 0.66 ns and 1.05 ns after the edge, against
-0.45 ns. en tracks the replica column with at least 0.15 ns of margin over the slowest line at
-every corner.
+Search-line driver and en (a study deck with the full select-clock and column loads: 17 drivers on
+the select clock, one real 16-cell column, 32 um of gate on en). en falls straight from the clock,
+and rises only once a replica column of 16 written cells a line has switched. Figures are for the
+rising and the falling clock edge, in ns after the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - en falls
+     - first line moves
+     - en rises
+     - rise margin over the slowest line
+     - line at 0.9 VDD (rising edge)
+   * - tt
+     - 0.08 / 0.15
+     - 0.31 / 0.33
+     - 0.77 / 0.88
+     - 0.32 / 0.45
+     - 0.44
+   * - ss_cold
+     - 0.12 / 0.23
+     - 0.50 / 0.53
+     - 1.23 / 1.37
+     - 0.52 / 0.69
+     - 0.68
+   * - ff_hot
+     - 0.06 / 0.11
+     - 0.22 / 0.24
+     - 0.56 / 0.63
+     - 0.23 / 0.32
+     - 0.33
+   * - sf_cold
+     - 0.10 / 0.18
+     - 0.40 / 0.42
+     - 0.98 / 1.06
+     - 0.41 / 0.52
+     - 0.55
+   * - fs_hot
+     - 0.07 / 0.14
+     - 0.27 / 0.29
+     - 0.68 / 0.82
+     - 0.28 / 0.43
+     - 0.39
+
+So en is low before any line moves and rises at least 0.22 ns after the slowest line has settled.
+The plan's budgets of 0.35 ns for the line and 0.45 ns for en are not met at the slow corners: the
+line reaches 0.9 VDD at 0.68 ns and en rises at 1.23 ns at ss_cold, which leaves the local
+evaluation about 1.0 ns of a 2.25 ns transition.
 
 Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
 five rail levels), so with the controller's estimated 5 pF the header charges about 7.1 pF.
@@ -253,6 +297,20 @@ A gap after every directly loaded key
    direct load is now allowed whenever the queue is empty and no issue is scheduled, with the same
    nibble check against the last three shown keys that the queue uses.
 
+en falling after the lines had started to move
+   The first en_gen took both edges of en from its replica, so en fell 0.29 to 0.56 ns after the
+   clock edge, when the search lines were already moving, and the local window of DR2 stayed open.
+   en is now pulled low straight from the clock (from clk for the rising edge, from one inverter
+   for the falling edge) and only its rise waits for the replica.
+
+A fragile operating point at ss_cold
+   With the reworked en_gen the row benches' operating point at ss_cold stopped converging. The
+   cause is not one fault: nodes that only leakage holds at DC (a closed DETFF latch node, the
+   replica cells' compare nodes) leave Newton's method nearly singular, and a change of sizes in
+   en_gen, a probe resistor on one such node, or even a different set of measures tipped it either
+   way. The present en_gen converges at every corner in the runs listed here; the whole-macro
+   benches avoid the question by starting from ``uic``.
+
 Wide single-finger devices
    The kit's model gives a single very wide finger far too little current: one 40 um PMOS finger
    gave 3.6 mA where ten fingers of 4 um give 8.2 mA, and the header's off-state leakage came out
@@ -273,6 +331,15 @@ A larger time step with the co-simulation
    A maximum step of 100 ps with reltol = 1e-3 stopped with a time reversal in the Icarus shim,
    because ngspice rejected a time point after the digital side had moved on. The decks keep 20 ps
    and reltol = 1e-4.
+
+A supply node that ngspice read as a parameter
+   The first whole-macro runs answered every search with a miss, although the result strobes came
+   at the right edges. ngspice expanded the node VDD inside cam_core as the corner parameter vdd,
+   so every always-on block in it hung on a separate, unpowered node: the stored words and ML1 sat
+   near 0.48 V. The node was found in ngspice's expanded listing. cam_core now names its supplies
+   vpwr, vgated and vgnd; the blocks below it keep VDD and VSS, which ngspice expands correctly.
+   The gated-rail capacitance figure above was measured before this fix and only bounds the rail
+   from below.
 
 Two Icarus simulations in one ngspice run
    The bench and the controller were first two d_cosim instances, each with its own Icarus
