@@ -33,15 +33,16 @@ module cam_bench #(
   int          expect_wake   [$];
 
   // Figures
-  int  correct, errors, slow_keys, fast_intervals, strobes;
-  real fast_time_ps, first_ps, last_strobe_ps, period_ps, last_rise_ps;
+  int  correct, errors, slow_keys, fast_intervals, fast_edges, strobes;
+  int  last_strobe_edge, rises;
+  real fast_time_ps, first_ps, last_strobe_ps, period_ps, last_rise_ps, first_rise_ps;
   real wake_fall_ps;
   int  wake_number, wakes_answered;
   logic fast_pending, garbled, chain_break;
   logic expect_chained [$];
 
   // Clock phase and a release of sleep waiting for its edge
-  real  last_fall_ps, high_ps, low_ps, strobe_rise_ps;
+  real  last_fall_ps, high_ps, low_ps, strobe_rise_ps, period_avg_ps;
   logic wake_waiting, wake_on_rise;
   int   wake_offset_ps;
 
@@ -68,6 +69,10 @@ module cam_bench #(
     errors = 0;
     slow_keys = 0;
     fast_intervals = 0;
+    fast_edges = 0;
+    last_strobe_edge = 0;
+    rises = 0;
+    first_rise_ps = -1.0;
     strobes = 0;
     fast_time_ps = 0.0;
     first_ps = -1.0;
@@ -147,14 +152,18 @@ module cam_bench #(
       $display("cam_bench: %0.0f ps: match %h hit %b, expected %h hit %b", now_ps, match, hit, vector, flag);
       errors++;
     end
+    // Strobes come at clock edges: count the transitions between them, so that the
+    // sampled edge times (10 ps steps of the co-simulation) add no error to the rate
     if (last_strobe_ps >= 0.0 && chained) begin
       if (fast) begin
         fast_intervals++;
+        fast_edges += edge_count - last_strobe_edge;
         fast_time_ps += now_ps - last_strobe_ps;
       end
-      if (now_ps - last_strobe_ps > 0.75 * period_ps) slow_keys++;
+      if (edge_count - last_strobe_edge > 1) slow_keys++;
     end
     last_strobe_ps = now_ps;
+    last_strobe_edge = edge_count;
     fast_pending = fast;
   endtask
 
@@ -241,7 +250,13 @@ module cam_bench #(
     $display("errors = %0d", errors);
     $display("strobes = %0d", strobes);
     $display("slow_keys = %0d", slow_keys);
-    if (fast_intervals > 0) $display("fast_msps = %0.2f", 1.0e6 * fast_intervals / fast_time_ps);
+    // Fast rate: fast intervals over the transitions they took, each half the clock
+    // period averaged over the whole run and rounded to the 10 ps time step
+    if (fast_intervals > 0 && rises > 1) begin
+      period_avg_ps = 10.0 * $rtoi((last_rise_ps - first_rise_ps) / (rises - 1) / 10.0 + 0.5);
+      $display("fast_msps = %0.2f", 1.0e6 * fast_intervals / (fast_edges * period_avg_ps / 2.0));
+      $display("fast_msps_timed = %0.2f", 1.0e6 * fast_intervals / fast_time_ps);
+    end
     if (wake_number > 0) $display("first_cycles = %0.3f", wakes_answered == wake_number ? first_ps : 99.0);
   endtask
 
@@ -259,6 +274,8 @@ module cam_bench #(
       if (last_rise_ps >= 0.0) period_ps = now_ps - last_rise_ps;
       if (last_fall_ps >= 0.0) low_ps = now_ps - last_fall_ps;
       last_rise_ps = now_ps;
+      if (first_rise_ps < 0.0) first_rise_ps = now_ps;
+      rises++;
     end else begin
       if (last_rise_ps >= 0.0) high_ps = now_ps - last_rise_ps;
       last_fall_ps = now_ps;
