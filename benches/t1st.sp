@@ -56,7 +56,7 @@ csl3 sl3 0 30f
 cslb3 slb3 0 30f
 
 * row under test, second segment idle
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 0 0 0 0 0 0 0 0 0 0 0 0 slb0 slb1 slb2 slb3 0 0 0 0 0 0 0 0 0 0 0 0 pre_n ml1s vdd vdd vdd 0 0 0 vdd 0 cam_row
+xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 0 0 0 0 0 0 0 0 0 0 0 0 slb0 slb1 slb2 slb3 0 0 0 0 0 0 0 0 0 0 0 0 pre_n ml1s vdd vdd vdd 0 vdd 0 cam_row
 * bit lines released high
 rbl0 bl0 vdd 100k
 rblb0 blb0 vdd 100k
@@ -98,6 +98,9 @@ xcap ml1s clk 0 ck ckb mlr1 vdd 0 ml_first
 .ic v(xrow.xb0.d)=1 v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)=1 v(xrow.xb2.d)=1 v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)=1 v(xrow.xb4.d)=0 v(xrow.xb4.db)=1 v(xrow.xb5.d)=0 v(xrow.xb5.db)=1 v(xrow.xb6.d)=0 v(xrow.xb6.db)=1 v(xrow.xb7.d)=0 v(xrow.xb7.db)=1
 .ic v(xrow.xb8.d)=0 v(xrow.xb8.db)=1 v(xrow.xb9.d)=0 v(xrow.xb9.db)=1 v(xrow.xb10.d)=0 v(xrow.xb10.db)=1 v(xrow.xb11.d)=0 v(xrow.xb11.db)=1 v(xrow.xb12.d)=0 v(xrow.xb12.db)=1 v(xrow.xb13.d)=0 v(xrow.xb13.db)=1 v(xrow.xb14.d)=0 v(xrow.xb14.db)=1 v(xrow.xb15.d)=0 v(xrow.xb15.db)=1
 
+* A shunt of 1 TOhm on every node: with some mismatch draws at ss_cold the operating point
+* failed on nodes that only leakage holds; it adds 1 pA a volt, far below any leakage here
+.options rshunt=1e12
 .tran 5p 15.2n
 
 * evaluate time after each rising edge

@@ -140,7 +140,8 @@ The energy meets the 20 fJ budget of DR11 at tt. The clk-to-q figure includes th
 two-inverter clock leaf.
 
 Row logic (``benches/unit/row_logic.sp``: ml_first, self_prech and lg_match with a modelled ML1 and
-three four-device local chains)
+three four-device local chains of the cell's 0.3 um match devices, their feet on the row's foot line
+and the estimated wires of the row)
 
 .. list-table::
    :header-rows: 1
@@ -149,75 +150,84 @@ three four-device local chains)
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - budget
-   * - en rise to local sense, evaluate and sense (ns)
-     - 0.49
-     - 1.34
+   * - en rise to the nearest local line's sense (ns)
+     - 0.47
+     - 0.91
      - 0.33
-     - 1.5
+     - 0.72
+     - 0.38
+     - 1.4
    * - en rise to ML1 at 0.9 VDD (ns)
      - 0.25
-     - 0.48
+     - 0.39
      - 0.18
+     - 0.30
+     - 0.23
      - 1.0
    * - missed local line during the next key's charge sharing (VDD)
-     - 0.80
      - 0.85
-     - 0.76
+     - 0.85
+     - 0.82
+     - 0.88
+     - 0.82
      - above 0.75
 
 Write path (``benches/unit/write.sp``): the word line rises in 0.13 ns (10 to 90 %) and a cell flips
 0.29 to 0.34 ns after the clock edge at sf_cold, against 1 ns.
 
-Search-line driver and en (a study deck with the full select-clock and column loads: 17 drivers on
-the select clock, one real 16-cell column, 32 um of gate on en). en falls straight from the clock,
-and rises only once a replica column of 16 written cells a line has switched. Figures are for the
-rising and the falling clock edge, in ns after the edge.
+Search-line drivers and en (``benches/unit/sl_en.sp``: en_gen with its replica, 17 drivers on the
+select clock with every line switching at every edge into 30 fF, and 40 fF of row gates on en). en
+falls one AOI22 and one inverter after each clock edge and rises when the replica line of the new
+phase crosses the AOI22's threshold. Figures are for the rising and the falling clock edge, in ns
+after the clock pin's edge; a line has settled at 0.9 VDD (or 0.1 VDD when falling).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - en falls
-     - first line moves
+     - en low ahead of the first line's mid-swing
+     - slowest line settled
      - en rises
-     - rise margin over the slowest line
-     - line at 0.9 VDD (rising edge)
+     - en rise after the slowest line
    * - tt
-     - 0.08 / 0.15
-     - 0.31 / 0.33
-     - 0.77 / 0.88
-     - 0.32 / 0.45
-     - 0.44
+     - 0.19 / 0.16
+     - 0.17 / 0.21
+     - 0.45 / 0.47
+     - 0.60 / 0.60
+     - 0.15 / 0.13
    * - ss_cold
-     - 0.12 / 0.23
-     - 0.50 / 0.53
-     - 1.23 / 1.37
-     - 0.52 / 0.69
-     - 0.68
+     - 0.30 / 0.25
+     - 0.26 / 0.34
+     - 0.70 / 0.73
+     - 0.93 / 0.94
+     - 0.23 / 0.21
    * - ff_hot
-     - 0.06 / 0.11
-     - 0.22 / 0.24
-     - 0.56 / 0.63
-     - 0.23 / 0.32
-     - 0.33
+     - 0.13 / 0.11
+     - 0.13 / 0.16
+     - 0.32 / 0.33
+     - 0.44 / 0.43
+     - 0.11 / 0.10
    * - sf_cold
-     - 0.10 / 0.18
-     - 0.40 / 0.42
-     - 0.98 / 1.06
-     - 0.41 / 0.52
-     - 0.55
+     - 0.23 / 0.19
+     - 0.23 / 0.28
+     - 0.56 / 0.57
+     - 0.76 / 0.74
+     - 0.20 / 0.17
    * - fs_hot
-     - 0.07 / 0.14
-     - 0.27 / 0.29
-     - 0.68 / 0.82
-     - 0.28 / 0.43
-     - 0.39
+     - 0.17 / 0.15
+     - 0.14 / 0.19
+     - 0.39 / 0.42
+     - 0.53 / 0.53
+     - 0.13 / 0.11
 
-So en is low before any line moves and rises at least 0.22 ns after the slowest line has settled.
-The plan's budgets of 0.35 ns for the line and 0.45 ns for en are not met at the slow corners: the
-line reaches 0.9 VDD at 0.68 ns and en rises at 1.23 ns at ss_cold, which leaves the local
-evaluation about 1.0 ns of a 2.25 ns transition.
+So en is low before any line reaches mid-rail and rises 0.10 to 0.23 ns after the slowest line has
+settled. The plan's budgets of 0.35 ns for the line and 0.45 ns for en are met only at ff_hot: the
+line settles at 0.73 ns and en rises at 0.94 ns at ss_cold, which leaves the local evaluation
+1.3 ns of a 2.25 ns transition against its 1.4 ns budget plus sense.
 
 Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
 five rail levels), so with the controller's estimated 5 pF the header charges about 7.1 pF.
@@ -277,9 +287,41 @@ DETFF clock-to-output too slow
 Charge sharing on a missed local line
    A local line that missed fell to 0.71 VDD when the next key turned its chain on with the foot off,
    because the foot junction and the chain nodes had been discharged. The foot was narrowed from
-   1 um to 0.7 um and the keeper shortened from 0.5 um to 0.2 um, which holds 0.80 VDD at tt and 0.76
-   VDD at ff_hot. A keeper of 0.13 um stopped the line from evaluating at ss_cold, so 0.2 um is the
-   compromise between the two corners.
+   1 um to 0.7 um and the keeper shortened from 0.5 um to 0.2 um, which held 0.80 VDD at tt and 0.76
+   VDD at ff_hot on the row bench of that time. That bench modelled the chains with 0.4 um devices
+   and short wires; see the next two entries.
+
+Local chains that lost to their keeper at ss_cold
+   The whole-macro search bench answered every search wrong at ss_cold and sf_cold while tt, ff_hot
+   and fs_hot were right. With the cell's own 0.3 um match devices in the row bench, a matching
+   chain of four never pulled its local line below the sense threshold at ss_cold against the
+   0.15/0.2 um keeper: the row bench had used 0.4 um devices and hid it. The keeper is now
+   0.15/1.0 um, and the row bench models the chains with the cell's devices and the row's wires.
+   At ss_cold the nearest chain's sense then fires 0.91 ns after en.
+
+Chain feet at the row end
+   With the weaker keeper a missed line fell to 0.61 VDD at ff_hot during the next key's charge
+   sharing. The feet sat in lg_match at the row end, so each chain's ground end hung on a wire of
+   4.8 to 9.6 fF back to it, discharged in every evaluation. The three feet now sit in the row
+   beside each chain's ground-end cell, driven by one foot line (win) from lg_match; the missed
+   line holds 0.82 VDD at ff_hot and fs_hot and 0.85 VDD or more elsewhere.
+
+en rising half a nanosecond after the lines
+   en rose 1.23 ns (rising edge) and 1.37 ns (falling edge) after the clock at ss_cold, 0.52 to
+   0.64 ns after the slowest line had settled: a high-threshold inverter on the replica line, a NOR
+   with init, an inverter with a fan-out of 28 and a series PMOS pair on the en wire each took their
+   share. en is now an AOI22 of clk, its inverse and the two replica lines, with one wide inverter
+   on the en wire; init idles the replica driver, which holds en low; and two gate capacitors of
+   3 by 1 um on the replica lines set the margin, so that they cross the AOI22's threshold after
+   the real lines are at 0.9 VDD. en rises at 0.93 ns at ss_cold, 0.10 to 0.23 ns after the slowest
+   line. It now falls one AOI22 and one inverter after the edge, 0.25 to 0.30 ns at ss_cold, which
+   is still 0.26 ns or more ahead of the first line's mid-swing.
+
+A fragile operating point in the row benches
+   Three of the hundred mismatch runs of the match-line margin bench (two at ss_cold, one at
+   sf_cold) failed their operating point after the en_gen change. The row decks now add a 1 TOhm
+   shunt on every node (``.options rshunt``), which adds 1 pA a volt; the failed ss_cold sample,
+   rerun with it, converged and gave miss_frac 0.937.
 
 Strong header on in power-down
    The strong header's gate logic was wired as a NAND where a NOR was meant, so the header stayed on

@@ -1,5 +1,5 @@
 * one CAM word
-.subckt cam_row bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n ml1s lml0 lml1 lml2 lft0 lft1 lft2 VDD VSS
+.subckt cam_row bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n ml1s lml0 lml1 lml2 win VDD VSS
 
 * first segment, ML1 to ground through bits 3 to 0
 xb3 bl3 blb3 wl sl3 slb3 ml1 n2 VDD VSS cam_cell
@@ -36,9 +36,15 @@ xb12 bl12 blb12 wl sl12 slb12 ln2_2 lft2 VDD VSS cam_cell
 * row line wire estimates, 3 um cell pitch and 0.2 fF/um
 cwwl wl VSS 9.6f                                      $ 16 cells
 cwlml0 lml0 VSS 4.8f                                 $ 8 cells back to the row end
-cwlft0 lft0 VSS 4.8f
 cwlml1 lml1 VSS 7.2f                                 $ 12 cells back to the row end
-cwlft1 lft1 VSS 7.2f
 cwlml2 lml2 VSS 9.6f                                 $ 16 cells back to the row end
-cwlft2 lft2 VSS 9.6f
+cwwin win VSS 9.6f                                   $ foot gate line along the row
+
+* local feet, one beside each chain's ground-end cell
+* A foot at the row end would hang each chain's ground end on a wire back to it; that wire,
+* discharged in every evaluation, took a missed line's charge when the next key turned its chain
+* on, down to 0.61 VDD at ff_hot. Beside the chain the node is one drain.
+xft0 lft0 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u     $ wide against the four-device chain
+xft1 lft1 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u
+xft2 lft2 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 .ends cam_row

@@ -16,7 +16,13 @@ cwsckb sckb VSS 20f                                 $ wire estimate
 * replica driver and column
 * Each replica line carries 16 cells held with their pass device on, the heaviest a real line
 * can see. The cells are written through their access devices so their state is fixed at power-up.
-xrep sck sckb VDD VSS VDD VDD rsl rslb VDD VSS sl_driver
+xrep sck sckb VDD VSS init_n init_n rsl rslb VDD VSS sl_driver
+xinp init_n init VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ init idles the replica, which holds en low
+xinn init_n init VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* margin load: the replica line crosses the AOI22's threshold only after the real lines are
+* at 0.9 VDD; gate capacitors, so the margin tracks the line's own devices
+xcm1 VSS rsl VSS VSS sg13_lv_nmos w=3u l=1u     $ about 0.1 ns of margin at ff_hot, 0.2 ns at ss_cold
+xcm2 VSS rslb VSS VSS sg13_lv_nmos w=3u l=1u
 xra0 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
 xra1 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
 xra2 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
@@ -52,42 +58,22 @@ xrb15 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 cwrsl rsl VSS 6.4f                                  $ wire estimate, as a column
 cwrslb rslb VSS 6.4f                                $ wire estimate
 
-* en clock branch
-* en takes clk itself for the rising edge and one light inverter for the falling edge, so it
-* turns off one or two gates after clk, well ahead of the select tree.
-xk1p k1 clk VDD VDD sg13_lv_pmos w=1.6u l=0.13u       $ small load on the shared clock net
-xk1n k1 clk VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* en clock branch: clk itself and one inverter feed the AOI22
+xk1p k1 clk VDD VDD sg13_lv_pmos w=3.2u l=0.13u       $ 6 um of AOI22 gate
+xk1n k1 clk VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 
-* settle detect, a weak pull-down trips high on the replica line
-xr1p rsln rsl VDD VDD sg13_lv_pmos w=1.2u l=0.13u     $ strong pull-up against the minimum pull-down
-xr1n rsln rsl VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, trips late on the replica line
-xr2p rslbn rslb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xr2n rslbn rslb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-
-* settled and not init
-xs1p s1p init VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ series pair, only sets the settle margin
-xs1q rset rsln s1p VDD sg13_lv_pmos w=0.6u l=0.13u
-xs1n rset rsln VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
-xs1i rset init VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum
-xs2p s2p init VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xs2q rsetb rslbn s2p VDD sg13_lv_pmos w=0.6u l=0.13u
-xs2n rsetb rslbn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xs2i rsetb init VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-
-* busy per phase, high from the edge and while init holds
-xd1p nrsl rset VDD VDD sg13_lv_pmos w=1u l=0.13u      $ drives one input pair of the en gate
-xd1n nrsl rset VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xd2p nrslb rsetb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xd2n nrslb rsetb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* en, low from each clk edge until the line chosen by the clock has settled
-xep1 ep1 nrsl VDD VDD sg13_lv_pmos w=8u l=0.13u       $ series pair, 32 um of gate and the wire over 16 rows
-xep2 en k1 ep1 VDD sg13_lv_pmos w=8u l=0.13u
-xep3 ep2 nrslb VDD VDD sg13_lv_pmos w=4u l=0.13u      $ half of xep1, keeps the load on clk down
-xep4 en clk ep2 VDD sg13_lv_pmos w=4u l=0.13u
-xen1 en k1 en1 VSS sg13_lv_nmos w=6u l=0.13u         $ series pair, turns en off ahead of the lines
-xen2 en nrsl en1 VSS sg13_lv_nmos w=6u l=0.13u
-xen3 en1 clk VSS VSS sg13_lv_nmos w=6u l=0.13u
-xen4 en1 nrslb VSS VSS sg13_lv_nmos w=6u l=0.13u
+* en = (clk and rsl) or (not clk and rslb): low from each clock edge until the replica line of
+* the phase crosses the AOI22's threshold, which the margin load sets after the real lines have
+* reached 0.9 VDD. One wide inverter drives the en wire.
+xap1 an1 clk VDD VDD sg13_lv_pmos w=4u l=0.13u      $ (clk or rsl) in series with (k1 or rslb)
+xap2 an1 rsl VDD VDD sg13_lv_pmos w=4u l=0.13u
+xap3 en_n k1 an1 VDD sg13_lv_pmos w=4u l=0.13u
+xap4 en_n rslb an1 VDD sg13_lv_pmos w=4u l=0.13u
+xan1 en_n rsl an2 VSS sg13_lv_nmos w=2u l=0.13u    $ replica line next to the output, it arrives last
+xan2 an2 clk VSS VSS sg13_lv_nmos w=2u l=0.13u
+xan3 en_n rslb an3 VSS sg13_lv_nmos w=2u l=0.13u
+xan4 an3 k1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xeip en en_n VDD VDD sg13_lv_pmos w=10u l=0.13u      $ 25 fF of wire and 16 rows of gates, rising edge critical
+xein en en_n VSS VSS sg13_lv_nmos w=5u l=0.13u
 cwen en VSS 25f                                     $ wire estimate, along the 16 row ends
 .ends en_gen

@@ -1,13 +1,13 @@
 * local and global match
-.subckt lg_match lml0 lml1 lml2 lft0 lft1 lft2 pre_n mlr1 ff1 ff2 en ck ckb init mraw match VDD VSS
+.subckt lg_match lml0 lml1 lml2 win pre_n mlr1 ff1 ff2 en ck ckb init mraw match VDD VSS
 
 * local lines, precharge and keeper
 xpr0 lml0 pre_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ line and chain to 0.9 VDD within the precharge window
 xpr1 lml1 pre_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xpr2 lml2 pre_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xpk0 lml0 sense0 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xpk1 lml1 sense1 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
-xpk2 lml2 sense2 VDD VDD sg13_lv_pmos w=0.15u l=0.2u
+xpk0 lml0 sense0 VDD VDD sg13_lv_pmos w=0.15u l=1u     $ weak: a chain of four 0.3 um devices must win at ss_cold
+xpk1 lml1 sense1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xpk2 lml2 sense2 VDD VDD sg13_lv_pmos w=0.15u l=1u
 
 * sense, high on a local match
 xps0 sense0 lml0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ low trip point against charge sharing
@@ -26,13 +26,8 @@ xpw3 win_n en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnw3 win_n en nw2 VSS sg13_lv_nmos w=0.45u l=0.13u      $ en next to the output, it arrives last
 xnw2 nw2 ff1_n nw1 VSS sg13_lv_nmos w=0.45u l=0.13u
 xnw1 nw1 mlr1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-xpwi win win_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u      $ drives three foot gates
+xpwi win win_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u      $ drives the three feet in the row and their line
 xnwi win win_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-
-* feet
-xnft0 lft0 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u       $ wide against the four-device chain
-xnft1 lft1 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-xnft2 lft2 win VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 
 * and3 of the senses, gated by ff1 and not ff2
 xpa1 all_n sense0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ nand3

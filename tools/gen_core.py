@@ -44,7 +44,7 @@ def main():
             "xarray " + " ".join([names("bl", BITS), names("blb", BITS), names("wl", ROWS), names("sl", BITS),
                                  names("slb", BITS), names("pre_n", ROWS), names("ml1s", ROWS),
                                  " ".join(f"lml{r}_{i}" for r in range(ROWS) for i in range(3)),
-                                 " ".join(f"lft{r}_{i}" for r in range(ROWS) for i in range(3))]) + " vpwr vgnd cam_array",
+                                 names("win", ROWS)]) + " vpwr vgnd cam_array",
             "",
             "* word lines, always on so that they stay low in power-down"]
     for row in range(ROWS):
@@ -53,7 +53,7 @@ def main():
     for bit in range(BITS):
         out.append(f"xbl{bit} wd{bit} wen bl{bit} blb{bit} vgated vgnd bl_driver")
     for row in range(ROWS):
-        local = " ".join(f"lml{row}_{i}" for i in range(3)) + " " + " ".join(f"lft{row}_{i}" for i in range(3))
+        local = " ".join(f"lml{row}_{i}" for i in range(3)) + f" win{row}"
         out += ["", f"* word {row}",
                 f"xmf{row} ml1s{row} clkg init ck{row} ckb{row} mlr1_{row} vgated vgnd ml_first",
                 f"xsp{row} mlr1_{row} ck{row} ckb{row} en init ff1_{row} ff2_{row} pre_n{row} vgated vgnd self_prech",

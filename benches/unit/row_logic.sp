@@ -27,34 +27,36 @@ xpml ml1 pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpkm ml1 ml1s vdd vdd sg13_lv_pmos w=0.15u l=1u
 xpsm ml1s ml1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xnsm ml1s ml1 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xc1 ml1 sl1 c1 0 sg13_lv_nmos w=0.4u l=0.13u
-xc2 c1 sl1 c2 0 sg13_lv_nmos w=0.4u l=0.13u
-xc3 c2 sl1 c3 0 sg13_lv_nmos w=0.4u l=0.13u
-xc4 c3 sl1 0 0 sg13_lv_nmos w=0.4u l=0.13u
+xc1 ml1 sl1 c1 0 sg13_lv_nmos w=0.3u l=0.13u
+xc2 c1 sl1 c2 0 sg13_lv_nmos w=0.3u l=0.13u
+xc3 c2 sl1 c3 0 sg13_lv_nmos w=0.3u l=0.13u
+xc4 c3 sl1 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
-* local chains, four series match devices each, lines 0 and 1 always match
-xl0a lml0 sl2 l0a 0 sg13_lv_nmos w=0.4u l=0.13u
-xl0b l0a sl2 l0b 0 sg13_lv_nmos w=0.4u l=0.13u
-xl0c l0b sl2 l0c 0 sg13_lv_nmos w=0.4u l=0.13u
-xl0d l0c sl2 lft0 0 sg13_lv_nmos w=0.4u l=0.13u
-xl1a lml1 sl2 l1a 0 sg13_lv_nmos w=0.4u l=0.13u
-xl1b l1a sl2 l1b 0 sg13_lv_nmos w=0.4u l=0.13u
-xl1c l1b sl2 l1c 0 sg13_lv_nmos w=0.4u l=0.13u
-xl1d l1c sl2 lft1 0 sg13_lv_nmos w=0.4u l=0.13u
+* local chains, four series match devices each (0.3 um, the cell's), lines 0 and 1 always match
+xl0a lml0 sl2 l0a 0 sg13_lv_nmos w=0.3u l=0.13u
+xl0b l0a sl2 l0b 0 sg13_lv_nmos w=0.3u l=0.13u
+xl0c l0b sl2 l0c 0 sg13_lv_nmos w=0.3u l=0.13u
+xl0d l0c sl2 lft0 0 sg13_lv_nmos w=0.3u l=0.13u
+xl1a lml1 sl2 l1a 0 sg13_lv_nmos w=0.3u l=0.13u
+xl1b l1a sl2 l1b 0 sg13_lv_nmos w=0.3u l=0.13u
+xl1c l1b sl2 l1c 0 sg13_lv_nmos w=0.3u l=0.13u
+xl1d l1c sl2 lft1 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * line 2 misses the second key on its top bit, then shares charge with the next key
-xl2a lml2 top2 l2a 0 sg13_lv_nmos w=0.4u l=0.13u
-xl2b l2a top l2b 0 sg13_lv_nmos w=0.4u l=0.13u
-xl2c l2b top l2c 0 sg13_lv_nmos w=0.4u l=0.13u
-xl2d l2c top lft2 0 sg13_lv_nmos w=0.4u l=0.13u
+xl2a lml2 top2 l2a 0 sg13_lv_nmos w=0.3u l=0.13u
+xl2b l2a top l2b 0 sg13_lv_nmos w=0.3u l=0.13u
+xl2c l2b top l2c 0 sg13_lv_nmos w=0.3u l=0.13u
+xl2d l2c top lft2 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimates of the row lines, and cell diffusion and gate overlap of the chain nodes
-cw0 lml0 0 5f
-cw1 lml1 0 5f
-cw2 lml2 0 5f
-cf0 lft0 0 2f
-cf1 lft1 0 2f
-cf2 lft2 0 2f
+cw0 lml0 0 4.8f
+cw1 lml1 0 7.2f
+cw2 lml2 0 9.6f
+* the feet sit in the row beside each chain's ground-end cell, on the foot line
+xft0 lft0 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
+xft1 lft1 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
+xft2 lft2 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
+cwin win 0 9.6f
 ci0a l0a 0 0.5f
 ci0b l0b 0 0.5f
 ci0c l0c 0 0.5f
@@ -69,7 +71,7 @@ cpre pre_n 0 5f
 * row logic under test
 xfirst ml1s clk init ck ckb mlr1 vdd 0 ml_first
 xprech mlr1 ck ckb en init ff1 ff2 pre_n vdd 0 self_prech
-xmatch lml0 lml1 lml2 lft0 lft1 lft2 pre_n mlr1 ff1 ff2 en ck ckb init mraw match vdd 0 lg_match
+xmatch lml0 lml1 lml2 win pre_n mlr1 ff1 ff2 en ck ckb init mraw match vdd 0 lg_match
 cmraw mraw 0 15f
 cmatch match 0 5f
 
@@ -77,7 +79,7 @@ cmatch match 0 5f
 
 * search 1 on SL1 in T3, all local lines match
 .meas tran ml1_capture find v(mlr1) at=13n
-.meas tran t_en_foot trig v(en) val={vdd/2} rise=5 targ v(xmatch.win) val={vdd/2} rise=1
+.meas tran t_en_foot trig v(en) val={vdd/2} rise=5 targ v(win) val={vdd/2} rise=1
 .meas tran t_en_sense trig v(en) val={vdd/2} rise=5 targ v(xmatch.sense0) val={vdd/2} rise=1
 .meas tran t_edge_mraw trig v(clk) val={vdd/2} fall=3 targ v(mraw) val={vdd/2} rise=1
 .meas tran match_first find v(match) at=18.5n
