@@ -77,22 +77,23 @@ plan expected a longer-channel PMOS pass device; the row figures above are why m
 was chosen.
 
 With this cell the row benches give, from the schematic (``benches/t1st.sp`` and
-``benches/mlmargin.sp``, one row with its search-line drivers, en_gen and ml_first; the miss and
-match figures are of the nominal run):
+``benches/mlmargin.sp``, one row with its search-line drivers, en_gen and ml_first, in the
+clean-clone CI run of commit c0ed36b; match_frac is the highest and miss_frac the lowest of the 20
+mismatch samples; SL edge is from the rising clock edge to line 0 at 0.9 VDD, with four drivers on
+the select clock):
 
 ======== ======= ============ ============= ============
 corner   t1st ns match_frac   miss_frac     SL edge ns
 ======== ======= ============ ============= ============
-tt       0.570   2.3e-5       0.908         0.54
-ss_cold  1.055   3.2e-4       0.933         0.85
-ff_hot   0.444   1.1e-5       0.884         0.39
-sf_cold  0.895   2.2e-5       0.941         0.67
-fs_hot   0.482   1.7e-5       0.848         0.48
+tt       0.509   7.5e-6       0.898         0.43
+ss_cold  0.949   2.0e-4       0.925         0.68
+ff_hot   0.408   4.6e-5       0.872         0.31
+sf_cold  0.823   9.5e-6       0.940         0.54
+fs_hot   0.430   3.1e-6       0.816         0.38
 ======== ======= ============ ============= ============
 
-Twenty mismatch samples move miss_frac from 0.883 to 0.924 at tt and from 0.789 to 0.880 at fs_hot,
-the tightest corner. T1st at ss_cold is inside the 1.2 ns limit but above the 1.0 ns design target,
-and it trades against the hold capacitor and keeper that fs_hot needs.
+fs_hot is the tightest corner for the miss, as the cell study found. T1st at ss_cold is inside
+the 1.2 ns limit and the 1.0 ns design target.
 
 Blocks
 ------
@@ -371,8 +372,27 @@ Whole-macro operating point
 
 A larger time step with the co-simulation
    A maximum step of 100 ps with reltol = 1e-3 stopped with a time reversal in the Icarus shim,
-   because ngspice rejected a time point after the digital side had moved on. The decks keep 20 ps
-   and reltol = 1e-4.
+   because ngspice rejected a time point after the digital side had moved on. The decks keep a
+   20 ps step; they set reltol = 1e-3 (signoff's own options set 1e-4), which halved the run
+   time of the whole macro.
+
+A rate read from sampled edge times
+   search_rate read 399.71 Msearch/s at sf_cold and fs_hot with every fast key answered one
+   transition apart, because the co-simulation sees the clock edges in 10 ps steps and the rate
+   was the number of fast intervals over their summed times. The scoreboard now counts the
+   transitions between strobes and multiplies them by half the clock period averaged over the run
+   and rounded to the 10 ps step; it still prints the timed figure as fast_msps_timed.
+
+Time reversal messages of the Icarus shim
+   In the clean-clone CI run of commit c0ed36b, ngspice's Icarus shim printed 'Error: time
+   reversal' 15 to 42 times in each whole-macro run at ss_cold and sf_cold and once in the wake
+   runs at tt and fs_hot: ngspice rejected a time point after the Verilog side had advanced past
+   it by more than its 10 ps step (the 20 ps maximum step cut back by ngspice). The shim waits for
+   ngspice to catch up and the run goes on; the scoreboards in those runs found every search right.
+   signoff voids a run whose log carries an error, so search and hazard at ss_cold and sf_cold and
+   wake at four corners gave no value, and those rows stand in the pending list. Not fixed yet: a
+   maximum step under the 10 ps of the Verilog side would stop the messages but slow every
+   whole-macro run, and a coarser Verilog step would quantise the controller's timing.
 
 A supply node that ngspice read as a parameter
    The first whole-macro runs answered every search with a miss, although the result strobes came
@@ -395,4 +415,26 @@ A deck with no output line
 CPU time
 --------
 
-CPU_TIME
+ngspice's analysis time of each bench at tt (sleep: ff_hot, its only corner), from the clean-clone
+CI run of commit c0ed36b, in which up to eight runs shared the eight cores, one thread each:
+
+========================= ============= ============== ================
+bench                     simulated     analysis time  runs in CI
+========================= ============= ============== ================
+search, 5 ns clock        125 ns        2925 s         5 corners
+search, 4 ns clock        100 ns        2542 s         tt (rate500)
+hazard                    140 ns        2855 s        5 corners
+wake                      135 ns        2724 s         5 corners
+power                     160 ns        POW_S          tt
+sleep                     50 ns         758 s          ff_hot
+t1st                      15.2 ns       82 s           5 corners
+mlmargin                  10.2 ns       65 s a sample  20 samples x 5
+========================= ============= ============== ================
+
+The whole-macro runs took 41 to 50 minutes each, about twice the 25 minutes of the first
+estimate, and that CI run took 137 minutes in all (other simulations shared the machine for its
+first 35 minutes): over the 30-minute aim and over the 120-minute limit, and far beyond both on 2
+cores. The power run was stopped at its 60-minute time-out; the whole-macro benches now have 90
+minutes. DR10 stays open: the
+whole-macro decks must get faster (fewer simulated nanoseconds, or a lighter co-simulation)
+before CI can meet its aim.

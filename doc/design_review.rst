@@ -31,7 +31,8 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - breaks search_correct at ff and fs
      - a shared pulse en, low from each clock edge until the far-row search lines have settled, is
        part of every local foot
-     - hazard (both patterns), every corner
+     - hazard (both patterns), every corner; sl_en block bench (en low ahead of the first line,
+       rising 0.10 to 0.23 ns after the slowest line has settled)
    * - DR3
      - pre_n from a DETFF releases late and can glitch when mlr1, ff1 and ff2 switch together, so a
        reused word is precharged wrongly (false miss, or a false match one search later).
@@ -45,7 +46,8 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - breaks wake_cycles
      - ready follows the release of init; with an empty issue history a key is loaded straight into
        the launch register at its acceptance edge
-     - wake, released after and before a rising edge; 45 % and 55 % duty *not covered yet*
+     - wake, released 100 ps after and 100 ps before a rising edge; releases at a falling edge
+       and 45 % and 55 % duty *not covered yet*
    * - DR5
      - A clock gate or flip-flop clocked at 200 MHz in sleep takes 3 to 4 uA alone.
      - breaks sleep_current
@@ -78,7 +80,8 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - About 13 whole-circuit runs of 6,000 transistors may exceed the CI time and signoff's run limit.
      - erodes the CI time aim
      - short decks, minutes set per bench, CPU time recorded
-     - CPU times in the design notes
+     - CPU times in the design notes; the last CI run took 137 minutes on 8 cores, over the
+       120-minute limit, and its power run hit its time-out: *still open*
    * - DR11
      - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
      - breaks power
