@@ -322,7 +322,8 @@ A fragile operating point in the row benches
    Three of the hundred mismatch runs of the match-line margin bench (two at ss_cold, one at
    sf_cold) failed their operating point after the en_gen change. The row decks now add a 1 TOhm
    shunt on every node (``.options rshunt``), which adds 1 pA a volt; the failed ss_cold sample,
-   rerun with it, converged and gave miss_frac 0.937.
+   rerun with it, converged and gave miss_frac 0.937, and in the CI run of commit c0ed36b all
+   100 samples converged.
 
 Strong header on in power-down
    The strong header's gate logic was wired as a NAND where a NOR was meant, so the header stayed on
@@ -418,23 +419,24 @@ CPU time
 ngspice's analysis time of each bench at tt (sleep: ff_hot, its only corner), from the clean-clone
 CI run of commit c0ed36b, in which up to eight runs shared the eight cores, one thread each:
 
-========================= ============= ============== ================
-bench                     simulated     analysis time  runs in CI
-========================= ============= ============== ================
-search, 5 ns clock        125 ns        2925 s         5 corners
-search, 4 ns clock        100 ns        2542 s         tt (rate500)
-hazard                    140 ns        2855 s        5 corners
-wake                      135 ns        2724 s         5 corners
-power                     160 ns        POW_S          tt
-sleep                     50 ns         758 s          ff_hot
-t1st                      15.2 ns       82 s           5 corners
-mlmargin                  10.2 ns       65 s a sample  20 samples x 5
-========================= ============= ============== ================
+========================== ============= =============== ================
+bench                      simulated     analysis time   runs in CI
+========================== ============= =============== ================
+search, 5 ns clock         125 ns        2925 s          5 corners
+search, 4 ns clock         100 ns        2542 s          tt (rate500)
+hazard                     140 ns        2855 s          5 corners
+wake                       135 ns        2724 s          5 corners
+power (rerun, see below)   160 ns        2927 s          tt
+sleep                      50 ns         758 s           ff_hot
+t1st                       15.2 ns       82 s            5 corners
+mlmargin                   10.2 ns       65 s a sample   20 samples x 5
+========================== ============= =============== ================
 
 The whole-macro runs took 41 to 50 minutes each, about twice the 25 minutes of the first
 estimate, and that CI run took 137 minutes in all (other simulations shared the machine for its
 first 35 minutes): over the 30-minute aim and over the 120-minute limit, and far beyond both on 2
-cores. The power run was stopped at its 60-minute time-out; the whole-macro benches now have 90
-minutes. DR10 stays open: the
-whole-macro decks must get faster (fewer simulated nanoseconds, or a lighter co-simulation)
-before CI can meet its aim.
+cores. The power run was stopped at its 60-minute time-out; rerun alone with ``signoff sim``
+(while up to five hazard runs of the CI still shared the machine) it took 49 minutes and gave
+0.778 mW. The whole-macro benches now have 90 minutes. DR10 stays open: the whole-macro decks
+must get much faster (fewer simulated nanoseconds, or a lighter co-simulation) before CI can meet
+its aim.

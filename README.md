@@ -31,7 +31,7 @@ scoreboard's own print in a run that signoff voided, because ngspice's Icarus sh
 | t1st (ns) | 1.2 at most | 0.509 | 0.949 | 0.408 | 0.823 | 0.430 |
 | ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 7.5e-6 | 2.0e-4 | 4.6e-5 | 9.5e-6 | 3.1e-6 |
 | ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.898 | 0.925 | 0.872 | 0.940 | 0.816 |
-| power (mW, controller excluded) | 1.0 at most | POWER | | | | |
+| power (mW, controller excluded) | 1.0 at most | 0.778 | | | | |
 | wake_cycles | 4 at most | 3.644* | 3.714* | 3.608 | 3.670* | 3.630* |
 | wake_correct (of 16) | 16 | 16* | 16* | 16 | 16* | 16* |
 | wake_errors | 0 | 0* | 0* | 0 | 0* | 0* |
