@@ -391,9 +391,12 @@ Time reversal messages of the Icarus shim
    it by more than its 10 ps step (the 20 ps maximum step cut back by ngspice). The shim waits for
    ngspice to catch up and the run goes on; the scoreboards in those runs found every search right.
    signoff voids a run whose log carries an error, so search and hazard at ss_cold and sf_cold and
-   wake at four corners gave no value, and those rows stand in the pending list. Not fixed yet: a
-   maximum step under the 10 ps of the Verilog side would stop the messages but slow every
-   whole-macro run, and a coarser Verilog step would quantise the controller's timing.
+   wake at four corners gave no value, and those rows stand in the pending list. Not fixed yet.
+   The wake deck of that CI run at tt, stopped at 22 ns, printed the one message at 16.68 ns with
+   its 20 ps maximum step and none with a 9 ps maximum step, at 1.43 times the analysis time (493 s
+   against 344 s). A maximum step under the Verilog side's 10 ps thus looks like the fix, once the
+   whole-macro decks are fast enough to afford it; a coarser Verilog step would quantise the
+   controller's timing instead.
 
 A supply node that ngspice read as a parameter
    The first whole-macro runs answered every search with a miss, although the result strobes came
