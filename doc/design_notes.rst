@@ -316,7 +316,10 @@ en rising half a nanosecond after the lines
    3 by 1 um on the replica lines set the margin, so that they cross the AOI22's threshold after
    the real lines are at 0.9 VDD. en rises at 0.93 ns at ss_cold, 0.10 to 0.23 ns after the slowest
    line. It now falls one AOI22 and one inverter after the edge, 0.25 to 0.30 ns at ss_cold, which
-   is still 0.26 ns or more ahead of the first line's mid-swing.
+   is still 0.26 ns or more ahead of the first line's mid-swing. A first AOI22 of 1.2 um series
+   pairs into a 12/6 um inverter let en fall 0.36 ns after the edge at tt, after the first line had
+   passed mid-rail: the Miller charge of the wide inverter held en_n near 0.8 V. The AOI22 now has
+   4 um PMOS and 2 um NMOS pairs into a 10/5 um inverter.
 
 A fragile operating point in the row benches
    Three of the hundred mismatch runs of the match-line margin bench (two at ss_cold, one at
