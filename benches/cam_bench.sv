@@ -3,8 +3,12 @@
 // few-ps steps back in time that a rejected analog time point causes.
 `timescale 1ns/10ps
 
+// Timed changes of rst and sleep are scheduled PIN_DELAY_PS early, because the co-simulation's
+// output delay adds that much on their way to the pins. A release at an edge reaches the pins
+// PIN_DELAY_PS after it.
 module cam_bench #(
-    parameter int HOLD_PS = 400
+    parameter int HOLD_PS = 400,
+    parameter int PIN_DELAY_PS = 0
 ) (
     input  logic        clk,
     input  logic        ready,
@@ -217,7 +221,7 @@ module cam_bench #(
       wait_edges = first;
       knocking = count == 3;
       knock_key = second[15:0];
-      sleep <= #(HOLD_PS / 1000.0) 1'b1;
+      sleep <= #((HOLD_PS - PIN_DELAY_PS) / 1000.0) 1'b1;
     end else if (op == "gap" || op == "reset" || op == "end") begin
       chain_break = 1'b1;
       count = $sscanf(text, "%s %d", op, first);
@@ -328,12 +332,12 @@ module cam_bench #(
         wake_waiting = 1'b0;
         wake_number++;
         wake_fall_ps = now_ps + wake_offset_ps;
-        sleep <= #(wake_offset_ps / 1000.0) 1'b0;
+        sleep <= #((wake_offset_ps - PIN_DELAY_PS) / 1000.0) 1'b0;
       end else if (rising != wake_on_rise && wake_offset_ps < 0) begin
         wake_waiting = 1'b0;
         wake_number++;
         wake_fall_ps = now_ps + (rising ? high_ps : low_ps) + wake_offset_ps;
-        sleep <= #(((rising ? high_ps : low_ps) + wake_offset_ps) / 1000.0) 1'b0;
+        sleep <= #(((rising ? high_ps : low_ps) + wake_offset_ps - PIN_DELAY_PS) / 1000.0) 1'b0;
       end
     end
 
@@ -348,7 +352,7 @@ module cam_bench #(
     if (wait_edges == 0) knocking = 1'b0;
     while (pending == IDLE_OP && wait_edges == 0 && reset_edges == 0 && !wake_waiting && !garbled && !finished)
       next_command();
-    if (reset_edges > 0) rst <= #(HOLD_PS / 1000.0) 1'b1;
+    if (reset_edges > 0) rst <= #((HOLD_PS - PIN_DELAY_PS) / 1000.0) 1'b1;
     if (finished && wait_edges == 0) begin
       report();
       finished = 1'b0;

@@ -1,7 +1,9 @@
 // Controller wrapper for d_cosim
 `timescale 1ns/10ps
 
-module cam_ctrl_cosim (
+module cam_ctrl_cosim #(
+    parameter real PIN_DELAY = 0.0
+) (
     input  wire        clk,
     input  wire        init,
     input  wire        sleep,
@@ -59,16 +61,17 @@ module cam_ctrl_cosim (
 
     // Delay every output by one flop's clock to output
     // The DDR select switches at the clock edge, so the register it leaves must hold past it.
-    assign #CLOCK_TO_Q s1a = s1a_now;
-    assign #CLOCK_TO_Q v1a = v1a_now;
-    assign #CLOCK_TO_Q s1b = s1b_now;
-    assign #CLOCK_TO_Q v1b = v1b_now;
-    assign #CLOCK_TO_Q s2a = s2a_now;
-    assign #CLOCK_TO_Q s2b = s2b_now;
-    assign #CLOCK_TO_Q wle = wle_now;
-    assign #CLOCK_TO_Q wen = wen_now;
-    assign #CLOCK_TO_Q wd = wd_now;
-    assign #CLOCK_TO_Q ready = ready_now;
-    assign #CLOCK_TO_Q idle = idle_now;
+    // PIN_DELAY of it is the co-simulation's output delay in the transistor benches.
+    assign #(CLOCK_TO_Q - PIN_DELAY) s1a = s1a_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) v1a = v1a_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) s1b = s1b_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) v1b = v1b_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) s2a = s2a_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) s2b = s2b_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) wle = wle_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) wen = wen_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) wd = wd_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) ready = ready_now;
+    assign #(CLOCK_TO_Q - PIN_DELAY) idle = idle_now;
 
 endmodule

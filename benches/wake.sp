@@ -2,13 +2,14 @@ lamsearch-cam wake-up: two power-downs, released after and before a rising edge,
 .param tclk=5n
 .include benches/macro.inc
 .include build/wake/preset.ic
-.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/macro_bench.vvp"] delay=1e-12
+.model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/macro_bench.vvp"] delay=50e-12
 .save v(clk) v(vddv)
 * start from the preset words with every other node at 0 V: the reset that opens the scenario
 * settles the logic, and an operating point of the whole macro takes longer than the run
 * the default reltol of 1e-3 halves the run time of the whole macro against 1e-4
 .options reltol=1e-3
-.tran 20p {27*tclk} uic
+* steps stay under the 50 ps output delay of the co-simulation, so no output cuts a step
+.tran 20p {27*tclk} 0 45p uic
 * lowest gated rail while searching
 .meas tran vddv_min min v(vddv) from={4*tclk} to={27*tclk}
 .end
