@@ -394,12 +394,38 @@ Time reversal messages of the Icarus shim
    it by more than its 10 ps step (the 20 ps maximum step cut back by ngspice). The shim waits for
    ngspice to catch up and the run goes on; the scoreboards in those runs found every search right.
    signoff voids a run whose log carries an error, so search and hazard at ss_cold and sf_cold and
-   wake at four corners gave no value, and those rows stand in the pending list. Not fixed yet.
+   wake at four corners gave no value, and those rows stood in the pending list until the fix below.
    The wake deck of that CI run at tt, stopped at 22 ns, printed the one message at 16.68 ns with
-   its 20 ps maximum step and none with a 9 ps maximum step, at 1.43 times the analysis time (493 s
-   against 344 s). A maximum step under the Verilog side's 10 ps thus looks like the fix, once the
-   whole-macro decks are fast enough to afford it; a coarser Verilog step would quantise the
-   controller's timing instead.
+   its 20 ps maximum step and none with a 9 ps maximum step, at 1.43 times the analysis time.
+
+   Cause: ngspice advances the Verilog side only at time points it has accepted, but when the
+   Verilog side makes an output inside that step (the controller's clock to output, the bench's
+   timed rst and sleep), d_cosim cuts the step back to the output. If the shortened step then
+   fails, ngspice lands more than the 10 ps Verilog step behind the Verilog side. The messages
+   sit at such outputs (20.56 and 25.57 ns in the power deck at tt with a 50 ps maximum step).
+
+   Fix: d_cosim's output delay is 50 ps and no step is longer than 45 ps, so every output falls
+   within the delay of the time point that found it and is passed on without a cut. The 50 ps are
+   taken off the controller's modelled clock to output and off the bench's timed rst and sleep
+   changes, so they reach the pins at the same times as before; a reset released at an edge now
+   reaches the pins 50 ps after it. The adc and dac bridges keep their 1 ps and 20 ps. ngspice
+   also lowers trtol from 7 to 1 when a deck holds XSPICE devices; the decks keep 7 through
+   xtrtol. Power deck at tt, first 30 or 40 ns, three to six runs on the machine at once:
+
+   ==================================================  ========  ========  =========
+   Step bound and options                              Analysis  Rejected  Reversals
+   ==================================================  ========  ========  =========
+   20 ps, trtol 1, output delay 1 ps (before), 30 ns   583 s     358       0
+   9 ps, trtol 1, 30 ns                                766 s     123       0
+   9 ps, trtol 7, 30 ns                                737 s     4         0
+   10 ps, trtol 7, 30 ns                               639 s     4         0
+   50 ps, trtol 7, output delay 1 ps, 40 ns            360 s     201       6
+   50 ps, trtol 7, output delay 50 ps, 40 ns           340 s     189       0
+   ==================================================  ========  ========  =========
+
+   A step bound under the Verilog step would have cost about three times the analysis time of the
+   50 ps bound. No whole-macro run at every corner with this change had ended when these notes
+   were written.
 
 A supply node that ngspice read as a parameter
    The first whole-macro runs answered every search with a miss, although the result strobes came
