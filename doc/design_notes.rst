@@ -424,8 +424,9 @@ Time reversal messages of the Icarus shim
    ==================================================  ========  ========  =========
 
    A step bound under the Verilog step would have cost about three times the analysis time of the
-   50 ps bound. No whole-macro run at every corner with this change had ended when these notes
-   were written.
+   50 ps bound. In the clean-clone CI run of commit cfa29bf no run printed the message, every
+   scoreboard answered every search right, and the whole-macro runs took 1035 to 1389 s each
+   (search 1275 s, hazard 1159 s, wake 1124 s, power 1389 s at tt), half of what they took before.
 
 A supply node that ngspice read as a parameter
    The first whole-macro runs answered every search with a miss, although the result strobes came

@@ -15,42 +15,34 @@ has a power-down mode that keeps the stored words.
 
 All figures below are from the schematic (every block on transistors, estimated wire loads on the
 long lines; the array is not drawn yet) with the controller acting through d_cosim. They come from
-the clean-clone CI run of commit c0ed36b (`signoff run signoff/lamsearch.toml`), except power,
-whose run in that CI was stopped at its 60-minute time-out and which was rerun alone with
-`signoff sim signoff/lamsearch.toml power --corner tt` on the same design. A figure marked * is the
-scoreboard's own print in a run that signoff voided, because ngspice's Icarus shim printed
-'time reversal' errors in it; those rows stand in `signoff/pending`.
+the clean-clone CI run of commit cfa29bf (`signoff run signoff/lamsearch.toml`, ended SIGNOFF OPEN).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function_tt: searches right (of 16) | 16 | 16 | | | | |
-| search_correct (of 16) | 16 | 16 | 16* | 16 | 16* | 16 |
-| search_errors | 0 | 0 | 0* | 0 | 0* | 0 |
-| search_rate (Msearch/s) | 400 or more | 400.00 | 400.00* | 400.00 | 400.00* | 400.00 |
-| search_slow (keys) | 4 | 4 | 4* | 4 | 4* | 4 |
+| search_correct (of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
+| search_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| search_rate (Msearch/s) | 400 or more | 400.00 | 400.00 | 400.00 | 400.00 | 400.00 |
+| search_slow (keys) | 4 | 4 | 4 | 4 | 4 | 4 |
 | t1st (ns) | 1.2 at most | 0.509 | 0.949 | 0.408 | 0.823 | 0.430 |
 | ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 7.5e-6 | 2.0e-4 | 4.6e-5 | 9.5e-6 | 3.1e-6 |
 | ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.898 | 0.925 | 0.872 | 0.940 | 0.816 |
 | power (mW, controller excluded) | 1.0 at most | 0.778 | | | | |
-| wake_cycles | 4 at most | 3.644* | 3.714* | 3.608 | 3.670* | 3.630* |
-| wake_correct (of 16) | 16 | 16* | 16* | 16 | 16* | 16* |
-| wake_errors | 0 | 0* | 0* | 0 | 0* | 0* |
+| wake_cycles | 4 at most | 3.644 | 3.718 | 3.606 | 3.672 | 3.634 |
+| wake_correct (of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
+| wake_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | sleep_current (uA) | 2 at most | | | 1.26 | | |
-| hazard_errors (own row) | 0 | 0 | 0* | 0 | 0* | 0 |
-| hazard_correct (own row, of 16) | 16 | 16 | 16* | 16 | 16* | 16 |
+| hazard_errors (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| hazard_correct (own row, of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
 | rate500_correct, stretch (of 16, 4 ns clock) | 16 | 16 | | | | |
 | rate500, stretch (Msearch/s) | 500 or more | 500.00 | | | | |
 | model_t1st, model_eq1, model_speedup | | model not built | | | | |
 | ctrl_checked, ctrl_failures, ctrl_reset_x | | controller bench not built | | | | |
 | ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | controller flow not built | | | | |
 
-Status: the scoreboards answered every search right at every corner, and every figure is inside
-its limit. That CI run still ended SIGNOFF FAIL: the runs marked * were voided, power was not
-measured before its time-out, and the run took 137 minutes, over the 120-minute limit (other
-simulations shared the machine for its first 35 minutes). The voided rows now stand in
-`signoff/pending`, and the whole-macro benches have 90 minutes. The drawn array, the real-number
-model, the controller's self-checking bench and flow, and the planted faults are not built; they
-and their rows stand in `signoff/pending` too.
+Status: every figure is inside its limit, with no run voided, and the CI run took 60 minutes.
+The drawn array, the real-number model, the controller's self-checking bench and flow, and the
+planted faults are not built; they and their rows stand in `signoff/pending`.
 
 ## Pins
 
@@ -86,8 +78,8 @@ make          # controller and bench models for d_cosim, generated netlists chec
 make test     # controller and scoreboard tests, then signoff run on every configuration
 ```
 
-`make test` took 137 minutes on 8 cores in the last CI run, most of it in the seventeen
-whole-macro transistor runs of 40 to 50 minutes each.
+`make test` took 60 minutes on 8 cores in the last CI run, most of it in the seventeen
+whole-macro transistor runs of 17 to 23 minutes each.
 While you design, run one bench at one corner:
 
 ```
