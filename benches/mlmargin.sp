@@ -1,4 +1,6 @@
 first-segment match-line margins, one row
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 
 * supplies, bench buffers on their own
 vdd vdd 0 {vdd}
@@ -36,15 +38,15 @@ xsl0 sck sckb da0 db0 v v sl0 slb0 vdd 0 sl_driver
 xsl1 sck sckb da1 db1 v v sl1 slb1 vdd 0 sl_driver
 xsl2 sck sckb da2 db2 v v sl2 slb2 vdd 0 sl_driver
 xsl3 sck sckb da3 db3 v v sl3 slb3 vdd 0 sl_driver
-* column loads of the other 15 rows, cell and wire
-csl0 sl0 0 30f
-cslb0 slb0 0 30f
-csl1 sl1 0 30f
-cslb1 slb1 0 30f
-csl2 sl2 0 30f
-cslb2 slb2 0 30f
-csl3 sl3 0 30f
-cslb3 slb3 0 30f
+* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
+csl0 sl0 0 {23.6f+wire*6.4f}
+cslb0 slb0 0 {23.6f+wire*6.4f}
+csl1 sl1 0 {23.6f+wire*6.4f}
+cslb1 slb1 0 {23.6f+wire*6.4f}
+csl2 sl2 0 {23.6f+wire*6.4f}
+cslb2 slb2 0 {23.6f+wire*6.4f}
+csl3 sl3 0 {23.6f+wire*6.4f}
+cslb3 slb3 0 {23.6f+wire*6.4f}
 
 * precharge in the low halves, released by en at the edge
 vpw pw_src 0 pwl(0 {vdd} 2.85n {vdd} 2.9n 0 5.1n 0 5.15n {vdd} 7.85n {vdd} 7.9n 0)

@@ -1,4 +1,6 @@
 first-segment evaluate time, one row
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 
 * supplies, bench buffers on their own
 vdd vdd 0 {vdd}
@@ -45,15 +47,15 @@ vpw pw_src 0 pwl(0 {vdd} 2.85n {vdd} 2.9n 0 5.1n 0 5.15n {vdd} 7.85n {vdd} 7.9n 
 xbpw pw pw_src vbuf 0 sg13g2_buf_1
 xpre pre_n en pw vbuf 0 sg13g2_nand2_1
 
-* column loads of the other 15 rows, cell and wire
-csl0 sl0 0 30f
-cslb0 slb0 0 30f
-csl1 sl1 0 30f
-cslb1 slb1 0 30f
-csl2 sl2 0 30f
-cslb2 slb2 0 30f
-csl3 sl3 0 30f
-cslb3 slb3 0 30f
+* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
+csl0 sl0 0 {23.6f+wire*6.4f}
+cslb0 slb0 0 {23.6f+wire*6.4f}
+csl1 sl1 0 {23.6f+wire*6.4f}
+cslb1 slb1 0 {23.6f+wire*6.4f}
+csl2 sl2 0 {23.6f+wire*6.4f}
+cslb2 slb2 0 {23.6f+wire*6.4f}
+csl3 sl3 0 {23.6f+wire*6.4f}
+cslb3 slb3 0 {23.6f+wire*6.4f}
 
 * row under test, second segment idle
 xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 0 0 0 0 0 0 0 0 0 0 0 0 slb0 slb1 slb2 slb3 0 0 0 0 0 0 0 0 0 0 0 0 pre_n ml1s vdd vdd vdd 0 vdd 0 cam_row

@@ -20,68 +20,68 @@ xr14 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 xr15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n15 ml1s15 lml15_0 lml15_1 lml15_2 win15 VDD VSS cam_row
 
 * column line wire estimates, 16 rows of 2 um at 0.2 fF/um
-cwsl0 sl0 VSS 6.4f
-cwslb0 slb0 VSS 6.4f
-cwbl0 bl0 VSS 6.4f
-cwblb0 blb0 VSS 6.4f
-cwsl1 sl1 VSS 6.4f
-cwslb1 slb1 VSS 6.4f
-cwbl1 bl1 VSS 6.4f
-cwblb1 blb1 VSS 6.4f
-cwsl2 sl2 VSS 6.4f
-cwslb2 slb2 VSS 6.4f
-cwbl2 bl2 VSS 6.4f
-cwblb2 blb2 VSS 6.4f
-cwsl3 sl3 VSS 6.4f
-cwslb3 slb3 VSS 6.4f
-cwbl3 bl3 VSS 6.4f
-cwblb3 blb3 VSS 6.4f
-cwsl4 sl4 VSS 6.4f
-cwslb4 slb4 VSS 6.4f
-cwbl4 bl4 VSS 6.4f
-cwblb4 blb4 VSS 6.4f
-cwsl5 sl5 VSS 6.4f
-cwslb5 slb5 VSS 6.4f
-cwbl5 bl5 VSS 6.4f
-cwblb5 blb5 VSS 6.4f
-cwsl6 sl6 VSS 6.4f
-cwslb6 slb6 VSS 6.4f
-cwbl6 bl6 VSS 6.4f
-cwblb6 blb6 VSS 6.4f
-cwsl7 sl7 VSS 6.4f
-cwslb7 slb7 VSS 6.4f
-cwbl7 bl7 VSS 6.4f
-cwblb7 blb7 VSS 6.4f
-cwsl8 sl8 VSS 6.4f
-cwslb8 slb8 VSS 6.4f
-cwbl8 bl8 VSS 6.4f
-cwblb8 blb8 VSS 6.4f
-cwsl9 sl9 VSS 6.4f
-cwslb9 slb9 VSS 6.4f
-cwbl9 bl9 VSS 6.4f
-cwblb9 blb9 VSS 6.4f
-cwsl10 sl10 VSS 6.4f
-cwslb10 slb10 VSS 6.4f
-cwbl10 bl10 VSS 6.4f
-cwblb10 blb10 VSS 6.4f
-cwsl11 sl11 VSS 6.4f
-cwslb11 slb11 VSS 6.4f
-cwbl11 bl11 VSS 6.4f
-cwblb11 blb11 VSS 6.4f
-cwsl12 sl12 VSS 6.4f
-cwslb12 slb12 VSS 6.4f
-cwbl12 bl12 VSS 6.4f
-cwblb12 blb12 VSS 6.4f
-cwsl13 sl13 VSS 6.4f
-cwslb13 slb13 VSS 6.4f
-cwbl13 bl13 VSS 6.4f
-cwblb13 blb13 VSS 6.4f
-cwsl14 sl14 VSS 6.4f
-cwslb14 slb14 VSS 6.4f
-cwbl14 bl14 VSS 6.4f
-cwblb14 blb14 VSS 6.4f
-cwsl15 sl15 VSS 6.4f
-cwslb15 slb15 VSS 6.4f
-cwbl15 bl15 VSS 6.4f
-cwblb15 blb15 VSS 6.4f
+cwsl0 sl0 VSS {wire*6.4f}
+cwslb0 slb0 VSS {wire*6.4f}
+cwbl0 bl0 VSS {wire*6.4f}
+cwblb0 blb0 VSS {wire*6.4f}
+cwsl1 sl1 VSS {wire*6.4f}
+cwslb1 slb1 VSS {wire*6.4f}
+cwbl1 bl1 VSS {wire*6.4f}
+cwblb1 blb1 VSS {wire*6.4f}
+cwsl2 sl2 VSS {wire*6.4f}
+cwslb2 slb2 VSS {wire*6.4f}
+cwbl2 bl2 VSS {wire*6.4f}
+cwblb2 blb2 VSS {wire*6.4f}
+cwsl3 sl3 VSS {wire*6.4f}
+cwslb3 slb3 VSS {wire*6.4f}
+cwbl3 bl3 VSS {wire*6.4f}
+cwblb3 blb3 VSS {wire*6.4f}
+cwsl4 sl4 VSS {wire*6.4f}
+cwslb4 slb4 VSS {wire*6.4f}
+cwbl4 bl4 VSS {wire*6.4f}
+cwblb4 blb4 VSS {wire*6.4f}
+cwsl5 sl5 VSS {wire*6.4f}
+cwslb5 slb5 VSS {wire*6.4f}
+cwbl5 bl5 VSS {wire*6.4f}
+cwblb5 blb5 VSS {wire*6.4f}
+cwsl6 sl6 VSS {wire*6.4f}
+cwslb6 slb6 VSS {wire*6.4f}
+cwbl6 bl6 VSS {wire*6.4f}
+cwblb6 blb6 VSS {wire*6.4f}
+cwsl7 sl7 VSS {wire*6.4f}
+cwslb7 slb7 VSS {wire*6.4f}
+cwbl7 bl7 VSS {wire*6.4f}
+cwblb7 blb7 VSS {wire*6.4f}
+cwsl8 sl8 VSS {wire*6.4f}
+cwslb8 slb8 VSS {wire*6.4f}
+cwbl8 bl8 VSS {wire*6.4f}
+cwblb8 blb8 VSS {wire*6.4f}
+cwsl9 sl9 VSS {wire*6.4f}
+cwslb9 slb9 VSS {wire*6.4f}
+cwbl9 bl9 VSS {wire*6.4f}
+cwblb9 blb9 VSS {wire*6.4f}
+cwsl10 sl10 VSS {wire*6.4f}
+cwslb10 slb10 VSS {wire*6.4f}
+cwbl10 bl10 VSS {wire*6.4f}
+cwblb10 blb10 VSS {wire*6.4f}
+cwsl11 sl11 VSS {wire*6.4f}
+cwslb11 slb11 VSS {wire*6.4f}
+cwbl11 bl11 VSS {wire*6.4f}
+cwblb11 blb11 VSS {wire*6.4f}
+cwsl12 sl12 VSS {wire*6.4f}
+cwslb12 slb12 VSS {wire*6.4f}
+cwbl12 bl12 VSS {wire*6.4f}
+cwblb12 blb12 VSS {wire*6.4f}
+cwsl13 sl13 VSS {wire*6.4f}
+cwslb13 slb13 VSS {wire*6.4f}
+cwbl13 bl13 VSS {wire*6.4f}
+cwblb13 blb13 VSS {wire*6.4f}
+cwsl14 sl14 VSS {wire*6.4f}
+cwslb14 slb14 VSS {wire*6.4f}
+cwbl14 bl14 VSS {wire*6.4f}
+cwblb14 blb14 VSS {wire*6.4f}
+cwsl15 sl15 VSS {wire*6.4f}
+cwslb15 slb15 VSS {wire*6.4f}
+cwbl15 bl15 VSS {wire*6.4f}
+cwblb15 blb15 VSS {wire*6.4f}
 .ends cam_array

@@ -10,8 +10,8 @@ xc3p sckb c2 VDD VDD sg13_lv_pmos w=12u l=0.13u       $ 18 x 2.4 um of select ga
 xc3n sckb c2 VSS VSS sg13_lv_nmos w=6u l=0.13u
 xc4p sck c1 VDD VDD sg13_lv_pmos w=12u l=0.13u        $ one stage ahead of sckb, the select tolerates the skew
 xc4n sck c1 VSS VSS sg13_lv_nmos w=6u l=0.13u
-cwsck sck VSS 20f                                   $ wire estimate, 100 um across the driver row
-cwsckb sckb VSS 20f                                 $ wire estimate
+cwsck sck VSS {wire*20f}                            $ wire estimate, 100 um across the driver row
+cwsckb sckb VSS {wire*20f}                          $ wire estimate
 
 * replica driver and column
 * Each replica line carries 16 cells held with their pass device on, the heaviest a real line
@@ -55,8 +55,8 @@ xrb12 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 xrb13 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 xrb14 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 xrb15 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-cwrsl rsl VSS 6.4f                                  $ wire estimate, as a column
-cwrslb rslb VSS 6.4f                                $ wire estimate
+cwrsl rsl VSS {wire*6.4f}                           $ wire estimate, as a column
+cwrslb rslb VSS {wire*6.4f}                         $ wire estimate
 
 * en clock branch: clk itself and one inverter feed the AOI22
 xk1p k1 clk VDD VDD sg13_lv_pmos w=3.2u l=0.13u       $ 6 um of AOI22 gate
@@ -78,5 +78,5 @@ xan3 en_n rslb an3 VSS sg13_lv_nmos w=2u l=0.13u    $ 2 um series pairs, half th
 xan4 an3 k1 VSS VSS sg13_lv_nmos w=2u l=0.13u      $ replica line's rise and sets en's rise
 xeip en en_n VDD VDD sg13_lv_pmos w=10u l=0.13u      $ 25 fF of wire and 16 rows of gates, rising edge critical
 xein en en_n VSS VSS sg13_lv_nmos w=5u l=0.13u       $ half the PMOS: en falls well ahead of the lines anyway
-cwen en VSS 25f                                     $ wire estimate, along the 16 row ends
+cwen en VSS {wire*25f}                              $ wire estimate, along the 16 row ends
 .ends en_gen

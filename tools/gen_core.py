@@ -63,10 +63,10 @@ def main():
             f"xout {names('mraw', ROWS)} issue clkg init hit_c mvalid_c vgated vgnd out_stage",
             "",
             "* wire estimates: spines of about 60 um over the 16 rows with a stub to each row",
-            "cclkg clkg vgnd 30f",
-            "cen en vgnd 25f",
-            "cinit init vgnd 30f",
-            "ciso iso_n vgnd 20f",
+            "cclkg clkg vgnd {wire*30f}",
+            "cen en vgnd {wire*25f}",
+            "cinit init vgnd {wire*30f}",
+            "ciso iso_n vgnd {wire*20f}",
             "",
             ".ends cam_core"]
     Path(sys.argv[1] if len(sys.argv) > 1 else "spice/cam_core.spice").write_text("\n".join(out) + "\n")

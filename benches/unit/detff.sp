@@ -1,4 +1,6 @@
 detff unit test, row of four flip-flops on one clock leaf
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 * supplies, the row on its own source so its energy can be read
 vdut vdd 0 {vdd}
 vbench vb 0 {vdd}
@@ -18,10 +20,10 @@ xfirst d clk rst ck ckb mlr1 vdd 0 ml_first
 xff1 mlr1 ck ckb rst ff1 vdd 0 detff
 xff2 ff1 ck ckb rst ff2 vdd 0 detff
 xff4 d4 ck ckb rst q4 vdd 0 detff
-cw1 mlr1 0 3f
-cw2 ff1 0 3f
-cw3 ff2 0 3f
-cw4 q4 0 3f
+cw1 mlr1 0 {wire*3f}
+cw2 ff1 0 {wire*3f}
+cw3 ff2 0 {wire*3f}
+cw4 q4 0 {wire*3f}
 xl3 l3 ff2 vdd 0 sg13g2_inv_1
 xl4 l4 q4 vdd 0 sg13g2_inv_1
 
@@ -43,10 +45,10 @@ xhigh dh clkh rst ckh ckbh qh0 vh 0 ml_first
 xhigh1 dhn ckh ckbh rst qh1 vh 0 detff
 xlow dl clkl rst ckl ckbl ql1 vh 0 ml_first
 xlow0 dln ckl ckbl rst ql0 vh 0 detff
-cwh0 qh0 0 3f
-cwh1 qh1 0 3f
-cwl0 ql0 0 3f
-cwl1 ql1 0 3f
+cwh0 qh0 0 {wire*3f}
+cwh1 qh1 0 {wire*3f}
+cwl0 ql0 0 {wire*3f}
+cwl1 ql1 0 {wire*3f}
 xlh0 lh0 qh0 vh 0 sg13g2_inv_1
 xlh1 lh1 qh1 vh 0 sg13g2_inv_1
 xll0 ll0 ql0 vh 0 sg13g2_inv_1

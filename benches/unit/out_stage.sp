@@ -1,4 +1,6 @@
 output stage unit test, or16 to hit and the issue chain to mvalid
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 * supplies
 vdut vdd 0 {vdd}
 vbench vb 0 {vdd}
@@ -16,8 +18,8 @@ xbm15 m15 m15s vb 0 sg13g2_buf_1
 xbiss issue isss vb 0 sg13g2_buf_1
 
 * mraw column wires, idle rows held low
-cm5 m5 0 10f
-cm15 m15 0 10f
+cm5 m5 0 {wire*10f}
+cm15 m15 0 {wire*10f}
 
 xdut 0 0 0 0 0 m5 0 0 0 0 0 0 0 0 0 m15 issue clk init hit mvalid vdd 0 out_stage
 

@@ -1,4 +1,6 @@
 row logic unit test, first-segment capture, self-precharge and local and global match
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 * supplies
 vdut vdd 0 {vdd}
 vbench vb 0 {vdd}
@@ -49,14 +51,14 @@ xl2c l2b top l2c 0 sg13_lv_nmos w=0.3u l=0.13u
 xl2d l2c top lft2 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimates of the row lines, and cell diffusion and gate overlap of the chain nodes
-cw0 lml0 0 4.8f
-cw1 lml1 0 7.2f
-cw2 lml2 0 9.6f
+cw0 lml0 0 {wire*4.8f}
+cw1 lml1 0 {wire*7.2f}
+cw2 lml2 0 {wire*9.6f}
 * the feet sit in the row beside each chain's ground-end cell, on the foot line
 xft0 lft0 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
 xft1 lft1 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
 xft2 lft2 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
-cwin win 0 9.6f
+cwin win 0 {wire*9.6f}
 ci0a l0a 0 0.5f
 ci0b l0b 0 0.5f
 ci0c l0c 0 0.5f

@@ -1,4 +1,6 @@
 gated rail load of the core, small-signal capacitance of VDDV in power-down
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 vdd vdd 0 {vdd}
 
 * gated rail forced from outside, swept through the wake-up range

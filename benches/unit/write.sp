@@ -1,4 +1,6 @@
 write path unit test, word-line and bit-line drivers into one column of cells
+* estimated wire loads, scaled in the crossing runs
+.param wire=1
 * supplies, the bit-line driver on the gated rail
 vdut vdd 0 {vdd}
 vdutv vddv 0 {vdd}
@@ -21,7 +23,7 @@ xwl wle clk iso_n wl vdd 0 wl_driver
 xbl wd wen bl blb vddv 0 bl_driver
 
 * word line, 16 cells of two access gates and a wire estimate
-cwl wl 0 10f
+cwl wl 0 {wire*10f}
 xwa0 0 wl 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xwa1 0 wl 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xwa2 0 wl 0 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -64,8 +66,8 @@ xpdb db d 0 0 sg13_lv_nmos w=0.4u l=0.13u
 .ic v(d)={vdd} v(db)=0
 
 * bit lines, 15 more access junctions each and a wire estimate
-cbl bl 0 10f
-cblb blb 0 10f
+cbl bl 0 {wire*10f}
+cblb blb 0 {wire*10f}
 xjb0 bl 0 vdd 0 sg13_lv_nmos w=0.3u l=0.13u
 xjb1 bl 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xjb2 bl 0 vdd 0 sg13_lv_nmos w=0.3u l=0.13u
