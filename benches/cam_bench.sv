@@ -3,9 +3,9 @@
 // few-ps steps back in time that a rejected analog time point causes.
 `timescale 1ns/10ps
 
-// Timed changes of rst and sleep are scheduled PIN_DELAY_PS early, because the co-simulation's
-// output delay adds that much on their way to the pins. A release at an edge reaches the pins
-// PIN_DELAY_PS after it.
+// Timed changes of rst, sleep and the clock gate are scheduled PIN_DELAY_PS early, because the
+// co-simulation's output delay adds that much on their way to the pins. A release at an edge
+// reaches the pins PIN_DELAY_PS after it.
 module cam_bench #(
     parameter int HOLD_PS = 400,
     parameter int PIN_DELAY_PS = 0
@@ -15,8 +15,11 @@ module cam_bench #(
     input  logic        mvalid,
     input  logic        hit,
     input  logic [15:0] match,
+    input  logic        idle,
     output logic        rst,
     output logic        sleep,
+    output logic        clk_run,
+    output logic        clk_hold,
     output logic        sreq,
     output logic [15:0] key,
     output logic        we,
@@ -41,6 +44,7 @@ module cam_bench #(
   int  last_strobe_edge, rises;
   real fast_time_ps, first_ps, last_strobe_ps, period_ps, last_rise_ps, first_rise_ps;
   real wake_fall_ps;
+  real wake_falls [$];
   int  wake_number, wakes_answered;
   logic fast_pending, garbled, chain_break;
   logic expect_chained [$];
@@ -49,6 +53,14 @@ module cam_bench #(
   real  last_fall_ps, high_ps, low_ps, strobe_rise_ps, period_avg_ps;
   logic wake_waiting, wake_on_rise;
   int   wake_offset_ps;
+
+  // Clock stops, whole periods of the free-running source
+  logic stop_waiting, stop_high, skip_phase, skip_period;
+  int   stop_ns, stop_cycles;
+
+  // Drain after each rise of sleep, in rising clock edges up to idle
+  logic draining;
+  int   drain_rises, drain_cycles, drains;
 
   // Request state
   typedef enum {IDLE_OP, SEARCH_OP, WRITE_OP, BOTH_OP} operation_t;
@@ -64,6 +76,8 @@ module cam_bench #(
   initial begin
     rst = 1'b1;
     sleep = 1'b0;
+    clk_run = 1'b1;
+    clk_hold = 1'b0;
     sreq = 1'b0;
     key = '0;
     we = 1'b0;
@@ -95,6 +109,16 @@ module cam_bench #(
     wake_waiting = 1'b0;
     wake_on_rise = 1'b1;
     wake_offset_ps = 0;
+    stop_waiting = 1'b0;
+    stop_high = 1'b0;
+    skip_phase = 1'b0;
+    skip_period = 1'b0;
+    stop_ns = 0;
+    stop_cycles = 0;
+    draining = 1'b0;
+    drain_rises = 0;
+    drain_cycles = 0;
+    drains = 0;
     strobe_rise_ps = -1.0;
     pending = IDLE_OP;
     wait_edges = 0;
@@ -148,8 +172,10 @@ module cam_bench #(
     chained = expect_chained.pop_front();
     if (match === vector && hit === flag) begin
       correct++;
-      if (woken > wakes_answered && wake_fall_ps >= 0.0) begin
+      // A later wake can come before this one's first answer, so each keeps its own time
+      if (woken > wakes_answered && woken <= wake_falls.size()) begin
         wakes_answered = woken;
+        wake_fall_ps = wake_falls[woken - 1];
         if ((strobe_rise_ps - wake_fall_ps) / period_ps > first_ps) first_ps = (strobe_rise_ps - wake_fall_ps) / period_ps;
       end
     end else begin
@@ -229,6 +255,13 @@ module cam_bench #(
       else if (op == "reset") reset_edges = first;
       else wait_edges = first;
       if (op == "end") finished = 1'b1;
+    end else if (op == "stop") begin
+      chain_break = 1'b1;
+      count = $sscanf(text, "%s %s %d", op, edge_name, first);
+      if (count != 3 || !(edge_name == "low" || edge_name == "high") || first < 1) garbled = 1'b1;
+      stop_waiting = 1'b1;
+      stop_high = edge_name == "high";
+      stop_ns = first;
     end else if (op == "wake") begin
       chain_break = 1'b1;
       count = $sscanf(text, "%s %s %d", op, edge_name, first);
@@ -240,6 +273,36 @@ module cam_bench #(
       garbled = 1'b1;
     end
     if (garbled) $display("cam_bench: scenario %s line %0d unreadable: '%s'", SCENARIO_NAME, line_number, text);
+  endtask
+
+  // Stop the clock for the nearest whole number of periods
+  // The gate opens again at the same point of the same phase, so the free-running source
+  // restarts the clock in phase. The edge that ends the stop has a stretched phase, and the
+  // next rising edge a stretched period, which the clock measurements skip.
+  task automatic start_stop();
+    real hold_ps, restart_ps;
+    int  cycles;
+    stop_waiting = 1'b0;
+    if (period_ps <= 0.0) begin
+      $display("cam_bench: stop before the clock period is known");
+      garbled = 1'b1;
+      return;
+    end
+    cycles = $rtoi(stop_ns * 1000.0 / period_ps + 0.5);
+    if (cycles < 1) cycles = 1;
+    stop_cycles += cycles;
+    skip_phase = 1'b1;
+    skip_period = 1'b1;
+    last_strobe_ps = -1.0;
+    hold_ps = HOLD_PS - PIN_DELAY_PS;
+    restart_ps = hold_ps + cycles * period_ps;
+    if (stop_high) begin
+      clk_hold <= #(hold_ps / 1000.0) 1'b1;
+      clk_hold <= #(restart_ps / 1000.0) 1'b0;
+    end else begin
+      clk_run <= #(hold_ps / 1000.0) 1'b0;
+      clk_run <= #(restart_ps / 1000.0) 1'b1;
+    end
   endtask
 
   // Print the figures
@@ -255,14 +318,32 @@ module cam_bench #(
     $display("strobes = %0d", strobes);
     $display("slow_keys = %0d", slow_keys);
     // Fast rate: fast intervals over the transitions they took, each half the clock
-    // period averaged over the whole run and rounded to the 10 ps time step
+    // period averaged over the whole run (stopped periods included) and rounded to the
+    // 10 ps time step
     if (fast_intervals > 0 && rises > 1) begin
-      period_avg_ps = 10.0 * $rtoi((last_rise_ps - first_rise_ps) / (rises - 1) / 10.0 + 0.5);
+      period_avg_ps = 10.0 * $rtoi((last_rise_ps - first_rise_ps) / (rises - 1 + stop_cycles) / 10.0 + 0.5);
       $display("fast_msps = %0.2f", 1.0e6 * fast_intervals / (fast_edges * period_avg_ps / 2.0));
       $display("fast_msps_timed = %0.2f", 1.0e6 * fast_intervals / fast_time_ps);
     end
     if (wake_number > 0) $display("first_cycles = %0.3f", wakes_answered == wake_number ? first_ps : 99.0);
+    if (drains > 0) $display("drain_cycles = %0d", drain_cycles);
+    if (stop_cycles > 0) $display("stop_cycles = %0d", stop_cycles);
   endtask
+
+  // Count the rising edges from a rise of sleep to the controller's idle
+  always @(posedge sleep) begin
+    draining = 1'b1;
+    drain_rises = 0;
+  end
+
+  always @(negedge sleep) draining = 1'b0;
+
+  always @(posedge idle)
+    if (draining) begin
+      draining = 1'b0;
+      drains++;
+      if (drain_rises > drain_cycles) drain_cycles = drain_rises;
+    end
 
   // The first answer after a wake counts from the strobe's rise at the pins
   always @(posedge mvalid) strobe_rise_ps = $realtime * 1000.0;
@@ -275,15 +356,18 @@ module cam_bench #(
     rising = clk === 1'b1;
     edge_count++;
     if (rising) begin
-      if (last_rise_ps >= 0.0) period_ps = now_ps - last_rise_ps;
-      if (last_fall_ps >= 0.0) low_ps = now_ps - last_fall_ps;
+      if (last_rise_ps >= 0.0 && !skip_period) period_ps = now_ps - last_rise_ps;
+      if (last_fall_ps >= 0.0 && !skip_phase) low_ps = now_ps - last_fall_ps;
       last_rise_ps = now_ps;
       if (first_rise_ps < 0.0) first_rise_ps = now_ps;
       rises++;
+      skip_period = 1'b0;
+      if (draining) drain_rises++;
     end else begin
-      if (last_rise_ps >= 0.0) high_ps = now_ps - last_rise_ps;
+      if (last_rise_ps >= 0.0 && !skip_phase) high_ps = now_ps - last_rise_ps;
       last_fall_ps = now_ps;
     end
+    skip_phase = 1'b0;
 
     // Results of the transition that ends here
     if (!rst && mvalid === 1'b1 && period_ps > 0.0) check_strobe(now_ps);
@@ -331,12 +415,12 @@ module cam_bench #(
       if (rising == wake_on_rise && wake_offset_ps >= 0) begin
         wake_waiting = 1'b0;
         wake_number++;
-        wake_fall_ps = now_ps + wake_offset_ps;
+        wake_falls.push_back(now_ps + wake_offset_ps);
         sleep <= #((wake_offset_ps - PIN_DELAY_PS) / 1000.0) 1'b0;
       end else if (rising != wake_on_rise && wake_offset_ps < 0) begin
         wake_waiting = 1'b0;
         wake_number++;
-        wake_fall_ps = now_ps + (rising ? high_ps : low_ps) + wake_offset_ps;
+        wake_falls.push_back(now_ps + (rising ? high_ps : low_ps) + wake_offset_ps);
         sleep <= #(((rising ? high_ps : low_ps) + wake_offset_ps - PIN_DELAY_PS) / 1000.0) 1'b0;
       end
     end
@@ -347,11 +431,15 @@ module cam_bench #(
       if (reset_edges == 0) rst <= 1'b0;
     end
 
-    // Next command
+    // Next command, with a clock stop started at an edge of its level
     if (wait_edges > 0) wait_edges--;
     if (wait_edges == 0) knocking = 1'b0;
-    while (pending == IDLE_OP && wait_edges == 0 && reset_edges == 0 && !wake_waiting && !garbled && !finished)
+    if (stop_waiting && rising == stop_high && !garbled) start_stop();
+    while (pending == IDLE_OP && wait_edges == 0 && reset_edges == 0 && !wake_waiting && !stop_waiting
+           && !garbled && !finished) begin
       next_command();
+      if (stop_waiting && rising == stop_high && !garbled) start_stop();
+    end
     if (reset_edges > 0) rst <= #((HOLD_PS - PIN_DELAY_PS) / 1000.0) 1'b1;
     if (finished && wait_edges == 0) begin
       report();

@@ -1,6 +1,8 @@
 lamsearch-cam hazards: window edges, word reuse, reset mid-search, request gaps, search beside a write
 .param tclk=5n
 .include benches/macro.inc
+* 55 % duty: the low half is the 2.25 ns transition of the timing budget
+.param duty=0.55
 .include build/hazard/preset.ic
 .model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/hazard/macro_bench.vvp"] delay=50e-12
 .save v(clk) v(vddv)

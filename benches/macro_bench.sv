@@ -18,6 +18,8 @@ module macro_bench #(
     input  wire        sleep_pin,
     output wire        rst,
     output wire        sleep,
+    output wire        clk_run,
+    output wire        clk_hold,
     output wire [3:0]  s1a,
     output wire        v1a,
     output wire [3:0]  s1b,
@@ -37,8 +39,9 @@ module macro_bench #(
     wire [3:0]  waddr;
 
     cam_bench #(.PIN_DELAY_PS(PIN_DELAY_PS)) bench (
-        .clk(clk), .ready(ready), .mvalid(mvalid), .hit(hit), .match(match),
-        .rst(rst), .sleep(sleep), .sreq(sreq), .key(key), .we(we), .waddr(waddr), .wdata(wdata)
+        .clk(clk), .ready(ready), .mvalid(mvalid), .hit(hit), .match(match), .idle(idle),
+        .rst(rst), .sleep(sleep), .clk_run(clk_run), .clk_hold(clk_hold), .sreq(sreq), .key(key),
+        .we(we), .waddr(waddr), .wdata(wdata)
     );
 
     cam_ctrl_cosim #(.PIN_DELAY(PIN_DELAY_PS / 1000.0)) control (

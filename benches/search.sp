@@ -1,6 +1,8 @@
 lamsearch-cam search: 12 words preset, 4 written, 16 keys (12 fast, 4 slow)
 .param tclk=5n
 .include benches/macro.inc
+* 45 % duty: the high half is the 2.25 ns transition of the timing budget
+.param duty=0.45
 .include build/search/preset.ic
 .model benchmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/search/macro_bench.vvp"] delay=50e-12
 .save v(clk) v(vddv)

@@ -1,4 +1,4 @@
-lamsearch-cam wake-up: two power-downs, released after and before a rising edge, 16 searches
+lamsearch-cam wake-up: three power-downs, released after a rising edge, after a falling edge and before a rising edge, 16 searches
 .param tclk=5n
 .include benches/macro.inc
 .include build/wake/preset.ic
@@ -9,7 +9,9 @@ lamsearch-cam wake-up: two power-downs, released after and before a rising edge,
 * the default reltol of 1e-3 halves the run time of the whole macro against 1e-4
 .options reltol=1e-3
 * steps stay under the 50 ps output delay of the co-simulation, so no output cuts a step
-.tran 20p {27*tclk} 0 45p uic
-* lowest gated rail while searching
-.meas tran vddv_min min v(vddv) from={4*tclk} to={27*tclk}
+.tran 20p {29*tclk} 0 45p uic
+* gated rail in the last transition before each release
+.meas tran vddv_release1 max v(vddv) from={5*tclk} to={5.5*tclk}
+.meas tran vddv_release2 max v(vddv) from={13.5*tclk} to={14*tclk}
+.meas tran vddv_release3 max v(vddv) from={22*tclk} to={22.4*tclk}
 .end

@@ -15,6 +15,7 @@ COMMANDS = {
     "reset": r"reset (\d+)",
     "sleep": r"sleep (\d+)( [0-9a-fA-F]{1,4})?",
     "wake": r"wake (rise|fall) (-?\d+)",
+    "stop": r"stop (low|high) (\d+)",
     "end": r"end (\d+)",
 }
 
@@ -31,6 +32,8 @@ def read(path):
             raise SystemExit(f"{path}:{number}: cannot read '{raw.strip()}'")
         if word in ("preset", "write") and int(text.split()[1]) > 15:
             raise SystemExit(f"{path}:{number}: no word {text.split()[1]}")
+        if word == "stop" and int(text.split()[2]) < 1:
+            raise SystemExit(f"{path}:{number}: a clock stop lasts at least 1 ns")
         lines.append(text)
     if not lines or lines[-1].split()[0] != "end":
         raise SystemExit(f"{path}: the last command must be end")

@@ -86,6 +86,21 @@ expect wake_ab correct 2 2
 expect wake_ab first_cycles 3.03 3.05
 expect wake_ba first_cycles 3.03 3.05
 
+echo "scoreboard: clock stopped low and high, restarted in phase"
+run stop tests/cases/scoreboard/stop.txt
+expect stop correct 7 7
+expect stop errors 0 0
+expect stop stop_cycles 6 6
+expect stop fast_msps 399.9 400.1
+expect stop clock_phase_errors 0 0
+expect stop clock_low_max_ps 22500 22500
+expect stop clock_high_max_ps 12500 12500
+
+echo "scoreboard: clock stop with no time, refused by the compiler"
+run stop_garbled tests/cases/scoreboard/stop_garbled.txt
+absent stop_garbled correct
+absent stop_garbled errors
+
 echo "scoreboard: unreadable scenario"
 run garbled tests/cases/scoreboard/garbled.txt
 absent garbled correct
@@ -98,6 +113,14 @@ iverilog -g2012 -I "$out/unread" -o "$out/unread/t.vvp" benches/cam_bench.sv tes
   && vvp -n "$out/unread/t.vvp" > "$out/unread/log" 2>&1
 absent unread correct
 absent unread errors
+
+echo "scoreboard: clock stop it cannot read"
+mkdir -p "$out/stop_unread"
+cp tests/cases/scoreboard/stop_unread.svh "$out/stop_unread/scenario.svh"
+iverilog -g2012 -I "$out/stop_unread" -o "$out/stop_unread/t.vvp" benches/cam_bench.sv tests/bench/ideal_macro.sv tests/bench/top.sv \
+  && vvp -n "$out/stop_unread/t.vvp" > "$out/stop_unread/log" 2>&1
+absent stop_unread correct
+absent stop_unread errors
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -365,6 +365,70 @@ module cam_ctrl_tb;
             fail($sformatf("%0d keys accepted, %0d shown", accepted_count, checked_count));
     endtask
 
+    // Drain from a rise of sleep behind a queue of one nibble and a write
+    // Keys of nibble 6 are sent back to back after a launch key, then a key and a write are
+    // presented for a rising edge with sleep raised in the transition before it, so both are
+    // still accepted. The drain is the number of rising edges from sleep to idle, and the
+    // clock must run that many cycles after sleep rises before it may stop low.
+    localparam int DRAIN_BOUND = 12;
+    int drain_worst = 0;
+    bit drain_full_seen = 1'b0;
+
+    task automatic measure_drain(input bit start_rising, input bit launch_same, input int keys_before);
+        int queued;
+        int rises;
+        int guard;
+        bit pending_write;
+        logic [15:0] value;
+
+        // start at the chosen edge
+        if (clk == start_rising)
+            next_drive();
+        send(launch_same ? 16'hC006 : 16'hC00B);
+        for (int i = 0; i < keys_before; i++)
+            send({12'(16'h100 + i * 16'h111), 4'h6});
+        if (clk)
+            send(16'hD806);
+
+        // a key and a write at the rising edge, sleep raised just before it
+        sreq = 1'b1;
+        key = 16'hE906;
+        we = 1'b1;
+        waddr = 4'd6;
+        wdata = 16'h6A6A;
+        sleep = 1'b1;
+        next_drive();
+        sreq = 1'b0;
+        we = 1'b0;
+        queued = accepted_count - issued_count;
+        pending_write = write_pending;
+
+        // count rising edges until idle
+        rises = clk ? 1 : 0;
+        guard = 0;
+        while (!idle && guard < 100) begin
+            next_drive();
+            if (clk)
+                rises++;
+            guard++;
+        end
+        if (!idle)
+            fail("idle never rose");
+        if (checked_count != accepted_count || write_pending || write_active(edge_index))
+            fail("idle before the work drained");
+        $display("  launch key %0s, start %0s, %0d keys: %0d queued, write %0s, idle after %0d rising edges",
+                 launch_same ? "nibble 6" : "nibble B", start_rising ? "rising" : "falling", keys_before,
+                 queued, pending_write ? "pending" : "none", rises);
+        if (queued == 4 && pending_write)
+            drain_full_seen = 1'b1;
+        if (rises > drain_worst)
+            drain_worst = rises;
+
+        // wake and empty the pipelines
+        sleep = 1'b0;
+        drain();
+    endtask
+
     // Run the directed cases
     initial begin
         logic [15:0] keys [];
@@ -560,6 +624,18 @@ module cam_ctrl_tb;
         keys = '{16'h5008, 16'h6009, 16'h700A};
         send_stream(keys, 1);
         drain();
+        end_case();
+
+        start_case("worst drain from sleep to idle");
+        for (int start = 0; start < 2; start++)
+            for (int same = 0; same < 2; same++)
+                for (int count = 2; count <= 6; count++)
+                    measure_drain(start, same, count);
+        $display("drain_cycles = %0d", drain_worst);
+        if (!drain_full_seen)
+            fail("no run reached a full queue with a write pending");
+        if (drain_worst > DRAIN_BOUND)
+            fail($sformatf("drain of %0d cycles exceeds the bound of %0d", drain_worst, DRAIN_BOUND));
         end_case();
 
         start_case("init clears queue, launch registers and pending write");

@@ -90,9 +90,9 @@ module core_model #(
     end
   end
 
-  // Latch power-down once the controller has drained
+  // Latch power-down once the controller has drained, only while the clock is low
   // The latch is fast so that the wake counter sees an edge 100 ps after sleep falls.
-  assign #LATCH_PS pd = sleep === 1'b1 && (pd === 1'b1 || idle === 1'b1);
+  assign #LATCH_PS pd = sleep === 1'b1 && (pd === 1'b1 || idle === 1'b1 && clk === 1'b0);
 
   // Count two clock edges after power-down ends
   always @(posedge pd) begin

@@ -80,12 +80,29 @@ expect wake correct 16 16
 expect wake errors 0 0
 expect wake first_cycles 0 4
 expect wake model_violations 0 0
+expect wake clkg_runts 0 0
 grep -E "^wake [0-9]" "$out/wake/log" | sed 's/^/    /'
 
+run withdraw tests/cases/withdraw.txt
+expect withdraw correct 16 16
+expect withdraw errors 0 0
+expect withdraw model_violations 0 0
+expect withdraw clkg_runts 0 0
+
+# The drain of four slow keys and a write takes 8 cycles from sleep, within the bound of the
+# controller test, and the clock must stop only once the macro is powered down.
 run drain tests/cases/drain.txt
-expect drain correct 16 16
+expect drain correct 10 10
 expect drain errors 0 0
+expect drain slow_keys 3 3
+expect drain drain_cycles 8 8
+expect drain stop_cycles 4 4
+expect drain clock_stops 1 1
+expect drain stops_awake 0 0
+expect drain first_cycles 0 4
 expect drain model_violations 0 0
+expect drain clkg_runts 0 0
+grep -E "^(sleep|power-down|clock stopped|wake [0-9])" "$out/drain/log" | sed 's/^/    /'
 
 run power tests/cases/power.txt
 expect power correct 48 48

@@ -6,6 +6,8 @@ module top;
   parameter int CYCLES = 400;
 
   logic clk = 1'b0;
+  logic clock_source = 1'b0;
+  logic clk_run, clk_hold;
   logic rst, sleep, sreq, we;
   logic [15:0] key, wdata;
   logic [3:0]  waddr;
@@ -15,11 +17,14 @@ module top;
   logic [15:0] wle, wd, match;
   logic        wen, idle, ready_c, clkg, init, ready, hit, mvalid;
 
-  always #(HALF_PS) clk = ~clk;
+  // Gate the free-running clock as the fixture's a21o does
+  always #(HALF_PS) clock_source = ~clock_source;
+  always @(clock_source, clk_run, clk_hold) clk = clock_source & clk_run | clk_hold;
 
   cam_bench bench (
-      .clk(clk), .ready(ready), .mvalid(mvalid), .hit(hit), .match(match),
-      .rst(rst), .sleep(sleep), .sreq(sreq), .key(key), .we(we), .waddr(waddr), .wdata(wdata));
+      .clk(clk), .ready(ready), .mvalid(mvalid), .hit(hit), .match(match), .idle(idle),
+      .rst(rst), .sleep(sleep), .clk_run(clk_run), .clk_hold(clk_hold), .sreq(sreq), .key(key),
+      .we(we), .waddr(waddr), .wdata(wdata));
 
   cam_ctrl_cosim control (
       .clk(clkg), .init(init), .sleep(sleep), .sreq(sreq), .key(key), .we(we), .waddr(waddr), .wdata(wdata),
@@ -69,6 +74,19 @@ module top;
     end
   end
 
+  // Note clock stops low, and those that began before power-down
+  int clock_stops = 0;
+  int stops_awake = 0;
+
+  always @(negedge clk) begin
+    #(HALF_PS + 1);
+    if (clk === 1'b0) begin
+      clock_stops++;
+      if (core.pd !== 1'b1) stops_awake++;
+      $display("clock stopped low at %0t ps, %s", $time - HALF_PS - 1, core.pd === 1'b1 ? "asleep" : "awake");
+    end
+  end
+
   // Note when the scoreboard prints its figures
   time report = 0;
   always @(posedge bench.garbled) report = $time;
@@ -92,6 +110,8 @@ module top;
     $display("report_ps = %0t", report);
     $display("pipeline_full_ps = %0t", first_full);
     $display("pipeline_full_end_ps = %0t", last_full == 0 ? 0 : last_full + HALF_PS);
+    $display("clock_stops = %0d", clock_stops);
+    $display("stops_awake = %0d", stops_awake);
     $finish;
   end
 endmodule
