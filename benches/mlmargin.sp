@@ -1,109 +1,72 @@
 first-segment match-line margins, one row
-* estimated wire loads, scaled in the crossing runs
-.param wire=1
+.include benches/row.inc
 
-* supplies, bench buffers on their own
-vdd vdd 0 {vdd}
-vbuf vbuf 0 {vdd}
+* clock, 45 % high: falls at 0.475 ns, rises at 3.225 ns + k * 5 ns
+vclk clk_src 0 pulse({vdd} 0 0.45n 50p 50p 2.7n 5n)
 
-* clock, 45 % high, rising at 2.75 ns
-vclk clk_src 0 pulse(0 {vdd} 2.7n 50p 50p 2.2n 5n)
-xclkbuf clk clk_src vbuf 0 sg13g2_buf_4
+* init released at the first edge
+vinit init_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
-* select clock and settle pulse
-xen clk 0 sck sckb en vdd 0 en_gen
+* The word matches in the high half at 3.2 ns and is precharged by its own self_prech in the
+* low half at 10.5 ns with bit 3 flipped on the lines, which leaves the chain below bit 3 at
+* ground. In the high half at 13.2 ns it misses on bit 0 only.
+vda0 da0_src 0 pwl(0 {vdd} 6.8n {vdd} 6.85n 0)
+vda1 da1_src 0 0
+vda2 da2_src 0 {vdd}
+vda3 da3_src 0 0
+vva va_src 0 pwl(0 0 1.8n 0 1.85n {vdd})
+vdb0 db0_src 0 {vdd}
+vdb1 db1_src 0 0
+vdb2 db2_src 0 {vdd}
+vdb3 db3_src 0 {vdd}
+vvb vb_src 0 pwl(0 0 4.3n 0 4.35n {vdd})
 
-* nibbles: bit 3 flipped while precharging, then the stored nibble, then bit 0 flipped
-vda0 da0_src 0 pwl(0 {1*vdd} 5.15n {1*vdd} 5.2n {0*vdd})
-xbda0 da0 da0_src vbuf 0 sg13g2_buf_1
-vdb0 db0_src 0 {1*vdd}
-xbdb0 db0 db0_src vbuf 0 sg13g2_buf_1
-vda1 da1_src 0 pwl(0 {0*vdd} 5.15n {0*vdd} 5.2n {0*vdd})
-xbda1 da1 da1_src vbuf 0 sg13g2_buf_1
-vdb1 db1_src 0 {0*vdd}
-xbdb1 db1 db1_src vbuf 0 sg13g2_buf_1
-vda2 da2_src 0 pwl(0 {1*vdd} 5.15n {1*vdd} 5.2n {1*vdd})
-xbda2 da2 da2_src vbuf 0 sg13g2_buf_1
-vdb2 db2_src 0 {1*vdd}
-xbdb2 db2 db2_src vbuf 0 sg13g2_buf_1
-vda3 da3_src 0 pwl(0 {0*vdd} 5.15n {0*vdd} 5.2n {0*vdd})
-xbda3 da3 da3_src vbuf 0 sg13g2_buf_1
-vdb3 db3_src 0 {1*vdd}
-xbdb3 db3 db3_src vbuf 0 sg13g2_buf_1
-vv v_src 0 {vdd}
-xbv v v_src vbuf 0 sg13g2_buf_1
+* second segment idle: lines low, local lines high, feet off
+vtsl4 sl4 0 0
+vtsl5 sl5 0 0
+vtsl6 sl6 0 0
+vtsl7 sl7 0 0
+vtsl8 sl8 0 0
+vtsl9 sl9 0 0
+vtsl10 sl10 0 0
+vtsl11 sl11 0 0
+vtsl12 sl12 0 0
+vtsl13 sl13 0 0
+vtsl14 sl14 0 0
+vtsl15 sl15 0 0
+vtslb4 slb4 0 0
+vtslb5 slb5 0 0
+vtslb6 slb6 0 0
+vtslb7 slb7 0 0
+vtslb8 slb8 0 0
+vtslb9 slb9 0 0
+vtslb10 slb10 0 0
+vtslb11 slb11 0 0
+vtslb12 slb12 0 0
+vtslb13 slb13 0 0
+vtslb14 slb14 0 0
+vtslb15 slb15 0 0
+vtlml0 lml0 vdd 0
+vtlml1 lml1 vdd 0
+vtlml2 lml2 vdd 0
+vtwin win 0 0
 
-* first-segment drivers
-xsl0 sck sckb da0 db0 v v sl0 slb0 vdd 0 sl_driver
-xsl1 sck sckb da1 db1 v v sl1 slb1 vdd 0 sl_driver
-xsl2 sck sckb da2 db2 v v sl2 slb2 vdd 0 sl_driver
-xsl3 sck sckb da3 db3 v v sl3 slb3 vdd 0 sl_driver
-* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
-csl0 sl0 0 {23.6f+wire*6.4f}
-cslb0 slb0 0 {23.6f+wire*6.4f}
-csl1 sl1 0 {23.6f+wire*6.4f}
-cslb1 slb1 0 {23.6f+wire*6.4f}
-csl2 sl2 0 {23.6f+wire*6.4f}
-cslb2 slb2 0 {23.6f+wire*6.4f}
-csl3 sl3 0 {23.6f+wire*6.4f}
-cslb3 slb3 0 {23.6f+wire*6.4f}
+* loads of the blocks left out: select gates of 12 second-segment drivers and the issue
+* driver, 3.2 fF a driver on each select clock, and lg_match's local precharge gates
+csck sck 0 41f
+csckb sckb 0 41f
+xlpre0 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlpre1 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlpre2 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* precharge in the low halves, released by en at the edge
-vpw pw_src 0 pwl(0 {vdd} 2.85n {vdd} 2.9n 0 5.1n 0 5.15n {vdd} 7.85n {vdd} 7.9n 0)
-xbpw pw pw_src vbuf 0 sg13g2_buf_1
-xpre pre_n en pw vbuf 0 sg13g2_nand2_1
+.save v(clk) v(xrow.ml1) v(mlr1) v(pre_n)
+* A 20 ps step bound moved miss_frac by 1e-4 against 5 ps, in 60 % of the time.
+.param tmax=20p
+.tran 5p 15.55n 0 {tmax}
 
-* row under test, second segment idle
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 0 0 0 0 0 0 0 0 0 0 0 0 slb0 slb1 slb2 slb3 0 0 0 0 0 0 0 0 0 0 0 0 pre_n ml1s vdd vdd vdd 0 vdd 0 cam_row
-* bit lines released high
-rbl0 bl0 vdd 100k
-rblb0 blb0 vdd 100k
-rbl1 bl1 vdd 100k
-rblb1 blb1 vdd 100k
-rbl2 bl2 vdd 100k
-rblb2 blb2 vdd 100k
-rbl3 bl3 vdd 100k
-rblb3 blb3 vdd 100k
-rbl4 bl4 vdd 100k
-rblb4 blb4 vdd 100k
-rbl5 bl5 vdd 100k
-rblb5 blb5 vdd 100k
-rbl6 bl6 vdd 100k
-rblb6 blb6 vdd 100k
-rbl7 bl7 vdd 100k
-rblb7 blb7 vdd 100k
-rbl8 bl8 vdd 100k
-rblb8 blb8 vdd 100k
-rbl9 bl9 vdd 100k
-rblb9 blb9 vdd 100k
-rbl10 bl10 vdd 100k
-rblb10 blb10 vdd 100k
-rbl11 bl11 vdd 100k
-rblb11 blb11 vdd 100k
-rbl12 bl12 vdd 100k
-rblb12 blb12 vdd 100k
-rbl13 bl13 vdd 100k
-rblb13 blb13 vdd 100k
-rbl14 bl14 vdd 100k
-rblb14 blb14 vdd 100k
-rbl15 bl15 vdd 100k
-rblb15 blb15 vdd 100k
-
-* first-segment capture as the load on ml1s
-xcap ml1s clk 0 ck ckb mlr1 vdd 0 ml_first
-
-* stored word
-.ic v(xrow.xb0.d)=1 v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)=1 v(xrow.xb2.d)=1 v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)=1 v(xrow.xb4.d)=0 v(xrow.xb4.db)=1 v(xrow.xb5.d)=0 v(xrow.xb5.db)=1 v(xrow.xb6.d)=0 v(xrow.xb6.db)=1 v(xrow.xb7.d)=0 v(xrow.xb7.db)=1
-.ic v(xrow.xb8.d)=0 v(xrow.xb8.db)=1 v(xrow.xb9.d)=0 v(xrow.xb9.db)=1 v(xrow.xb10.d)=0 v(xrow.xb10.db)=1 v(xrow.xb11.d)=0 v(xrow.xb11.db)=1 v(xrow.xb12.d)=0 v(xrow.xb12.db)=1 v(xrow.xb13.d)=0 v(xrow.xb13.db)=1 v(xrow.xb14.d)=0 v(xrow.xb14.db)=1 v(xrow.xb15.d)=0 v(xrow.xb15.db)=1
-
-* A shunt of 1 TOhm on every node: with some mismatch draws at ss_cold the operating point
-* failed on nodes that only leakage holds; it adds 1 pA a volt, far below any leakage here
-.options rshunt=1e12
-.tran 5p 10.2n
-
-* match at the capturing edge, lowest miss level up to its capturing edge
+* match at its capturing edge, lowest miss level through its capturing edge
 .meas tran ml_match find v(xrow.ml1) when v(clk)={0.5*vdd} fall=1 td=4n
-.meas tran ml_miss min v(xrow.ml1) from=7.7n to=10n
+.meas tran ml_miss min v(xrow.ml1) from=13.1n to=15.55n
 * The matched line settles microvolts below ground from coupling, so its magnitude is taken.
 .meas tran match_frac param='abs(ml_match)/vdd'
 .meas tran miss_frac param='ml_miss/vdd'

@@ -1,126 +1,86 @@
 first-segment evaluate time, one row
-* estimated wire loads, scaled in the crossing runs
-.param wire=1
+.include benches/row.inc
 
-* supplies, bench buffers on their own
-vdd vdd 0 {vdd}
-vbuf vbuf 0 {vdd}
+* clock, 45 % high: falls at 0.475 ns, rises at 3.225 ns + k * 5 ns
+vclk clk_src 0 pulse({vdd} 0 0.45n 50p 50p 2.7n 5n)
 
-* clock, 45 % high, rising at 2.75 ns
-vclk clk_src 0 pulse(0 {vdd} 2.7n 50p 50p 2.2n 5n)
-xclkbuf clk clk_src vbuf 0 sg13g2_buf_4
+* init released at the first edge
+vinit init_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
-* select clock and settle pulse
-xen clk 0 sck sckb en vdd 0 en_gen
+* The word hits at 3.2 ns and is precharged by its own self_prech three transitions later,
+* then hits again at 13.2, 23.2 and 33.2 ns. Phase a shows the stored nibble in those
+* high halves and idles in between; phase b shows, through t+1 and the precharge, all bits
+* flipped, then bit 0 flipped, then idle.
+vda0 da0_src 0 {vdd}
+vda1 da1_src 0 0
+vda2 da2_src 0 {vdd}
+vda3 da3_src 0 0
+vva va_src 0 pulse(0 {vdd} 1.8n 50p 50p 4.95n 10n)
+vdb0 db0_src 0 0
+vdb1 db1_src 0 pwl(0 {vdd} 14.3n {vdd} 14.35n 0)
+vdb2 db2_src 0 pwl(0 0 14.3n 0 14.35n {vdd})
+vdb3 db3_src 0 pwl(0 {vdd} 14.3n {vdd} 14.35n 0)
+vvb vb_src 0 pwl(0 0 4.3n 0 4.35n {vdd} 24.3n {vdd} 24.35n 0)
 
-* nibbles: phase a shows the stored nibble in every high half, phase b shows
-* all bits flipped, bit 0 flipped, then idle in the low halves before it
-vda0 da0_src 0 {1*vdd}
-xbda0 da0 da0_src vbuf 0 sg13g2_buf_1
-vdb0 db0_src 0 pwl(0 {0*vdd} 2.95n {0*vdd} 3n {0*vdd})
-xbdb0 db0 db0_src vbuf 0 sg13g2_buf_1
-vda1 da1_src 0 {0*vdd}
-xbda1 da1 da1_src vbuf 0 sg13g2_buf_1
-vdb1 db1_src 0 pwl(0 {1*vdd} 2.95n {1*vdd} 3n {0*vdd})
-xbdb1 db1 db1_src vbuf 0 sg13g2_buf_1
-vda2 da2_src 0 {1*vdd}
-xbda2 da2 da2_src vbuf 0 sg13g2_buf_1
-vdb2 db2_src 0 pwl(0 {0*vdd} 2.95n {0*vdd} 3n {1*vdd})
-xbdb2 db2 db2_src vbuf 0 sg13g2_buf_1
-vda3 da3_src 0 {0*vdd}
-xbda3 da3 da3_src vbuf 0 sg13g2_buf_1
-vdb3 db3_src 0 pwl(0 {1*vdd} 2.95n {1*vdd} 3n {0*vdd})
-xbdb3 db3 db3_src vbuf 0 sg13g2_buf_1
-vva va_src 0 {vdd}
-xbva va va_src vbuf 0 sg13g2_buf_1
-vvb vb_src 0 pwl(0 {vdd} 7.95n {vdd} 8n 0)
-xbvb vb vb_src vbuf 0 sg13g2_buf_1
+* second segment idle: lines low, local lines high, feet off
+vtsl4 sl4 0 0
+vtsl5 sl5 0 0
+vtsl6 sl6 0 0
+vtsl7 sl7 0 0
+vtsl8 sl8 0 0
+vtsl9 sl9 0 0
+vtsl10 sl10 0 0
+vtsl11 sl11 0 0
+vtsl12 sl12 0 0
+vtsl13 sl13 0 0
+vtsl14 sl14 0 0
+vtsl15 sl15 0 0
+vtslb4 slb4 0 0
+vtslb5 slb5 0 0
+vtslb6 slb6 0 0
+vtslb7 slb7 0 0
+vtslb8 slb8 0 0
+vtslb9 slb9 0 0
+vtslb10 slb10 0 0
+vtslb11 slb11 0 0
+vtslb12 slb12 0 0
+vtslb13 slb13 0 0
+vtslb14 slb14 0 0
+vtslb15 slb15 0 0
+vtlml0 lml0 vdd 0
+vtlml1 lml1 vdd 0
+vtlml2 lml2 vdd 0
+vtwin win 0 0
 
-* first-segment drivers
-xsl0 sck sckb da0 db0 va vb sl0 slb0 vdd 0 sl_driver
-xsl1 sck sckb da1 db1 va vb sl1 slb1 vdd 0 sl_driver
-xsl2 sck sckb da2 db2 va vb sl2 slb2 vdd 0 sl_driver
-xsl3 sck sckb da3 db3 va vb sl3 slb3 vdd 0 sl_driver
+* loads of the blocks left out: select gates of 12 second-segment drivers and the issue
+* driver, 3.2 fF a driver on each select clock, and lg_match's local precharge gates
+csck sck 0 41f
+csckb sckb 0 41f
+xlpre0 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlpre1 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlpre2 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* precharge in the low halves, released by en at the edge
-vpw pw_src 0 pwl(0 {vdd} 2.85n {vdd} 2.9n 0 5.1n 0 5.15n {vdd} 7.85n {vdd} 7.9n 0 10.1n 0 10.15n {vdd} 12.85n {vdd} 12.9n 0)
-xbpw pw pw_src vbuf 0 sg13g2_buf_1
-xpre pre_n en pw vbuf 0 sg13g2_nand2_1
+.save v(clk) v(en) v(sl0) v(xrow.ml1) v(mlr1) v(pre_n)
+* A 20 ps step bound moved T1st by 1 ps against 5 ps, in 60 % of the time.
+.param tmax=20p
+.tran 5p 35.5n 0 {tmax}
 
-* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
-csl0 sl0 0 {23.6f+wire*6.4f}
-cslb0 slb0 0 {23.6f+wire*6.4f}
-csl1 sl1 0 {23.6f+wire*6.4f}
-cslb1 slb1 0 {23.6f+wire*6.4f}
-csl2 sl2 0 {23.6f+wire*6.4f}
-cslb2 slb2 0 {23.6f+wire*6.4f}
-csl3 sl3 0 {23.6f+wire*6.4f}
-cslb3 slb3 0 {23.6f+wire*6.4f}
-
-* row under test, second segment idle
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 0 0 0 0 0 0 0 0 0 0 0 0 slb0 slb1 slb2 slb3 0 0 0 0 0 0 0 0 0 0 0 0 pre_n ml1s vdd vdd vdd 0 vdd 0 cam_row
-* bit lines released high
-rbl0 bl0 vdd 100k
-rblb0 blb0 vdd 100k
-rbl1 bl1 vdd 100k
-rblb1 blb1 vdd 100k
-rbl2 bl2 vdd 100k
-rblb2 blb2 vdd 100k
-rbl3 bl3 vdd 100k
-rblb3 blb3 vdd 100k
-rbl4 bl4 vdd 100k
-rblb4 blb4 vdd 100k
-rbl5 bl5 vdd 100k
-rblb5 blb5 vdd 100k
-rbl6 bl6 vdd 100k
-rblb6 blb6 vdd 100k
-rbl7 bl7 vdd 100k
-rblb7 blb7 vdd 100k
-rbl8 bl8 vdd 100k
-rblb8 blb8 vdd 100k
-rbl9 bl9 vdd 100k
-rblb9 blb9 vdd 100k
-rbl10 bl10 vdd 100k
-rblb10 blb10 vdd 100k
-rbl11 bl11 vdd 100k
-rblb11 blb11 vdd 100k
-rbl12 bl12 vdd 100k
-rblb12 blb12 vdd 100k
-rbl13 bl13 vdd 100k
-rblb13 blb13 vdd 100k
-rbl14 bl14 vdd 100k
-rblb14 blb14 vdd 100k
-rbl15 bl15 vdd 100k
-rblb15 blb15 vdd 100k
-
-* first-segment capture as the load on ml1s
-xcap ml1s clk 0 ck ckb mlr1 vdd 0 ml_first
-
-* stored word
-.ic v(xrow.xb0.d)=1 v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)=1 v(xrow.xb2.d)=1 v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)=1 v(xrow.xb4.d)=0 v(xrow.xb4.db)=1 v(xrow.xb5.d)=0 v(xrow.xb5.db)=1 v(xrow.xb6.d)=0 v(xrow.xb6.db)=1 v(xrow.xb7.d)=0 v(xrow.xb7.db)=1
-.ic v(xrow.xb8.d)=0 v(xrow.xb8.db)=1 v(xrow.xb9.d)=0 v(xrow.xb9.db)=1 v(xrow.xb10.d)=0 v(xrow.xb10.db)=1 v(xrow.xb11.d)=0 v(xrow.xb11.db)=1 v(xrow.xb12.d)=0 v(xrow.xb12.db)=1 v(xrow.xb13.d)=0 v(xrow.xb13.db)=1 v(xrow.xb14.d)=0 v(xrow.xb14.db)=1 v(xrow.xb15.d)=0 v(xrow.xb15.db)=1
-
-* A shunt of 1 TOhm on every node: with some mismatch draws at ss_cold the operating point
-* failed on nodes that only leakage holds; it adds 1 pA a volt, far below any leakage here
-.options rshunt=1e12
-.tran 5p 15.2n
-
-* evaluate time after each rising edge
-.meas tran tsl_flip when v(sl0)={0.5*vdd} rise=1 td=2.7n
-.meas tran tml_flip when v(xrow.ml1)={0.1*vdd} fall=1 td=2.7n
+* evaluate time of each reuse after the word's own precharge
+.meas tran tsl_flip when v(sl0)={0.5*vdd} rise=1 td=13.1n
+.meas tran tml_flip when v(xrow.ml1)={0.1*vdd} fall=1 td=13.1n
 .meas tran t1st_flip_ns param='(tml_flip-tsl_flip)*1e9'
-.meas tran tsl_bit0 when v(sl0)={0.5*vdd} rise=1 td=7.7n
-.meas tran tml_bit0 when v(xrow.ml1)={0.1*vdd} fall=1 td=7.7n
+.meas tran tsl_bit0 when v(sl0)={0.5*vdd} rise=1 td=23.1n
+.meas tran tml_bit0 when v(xrow.ml1)={0.1*vdd} fall=1 td=23.1n
 .meas tran t1st_bit0_ns param='(tml_bit0-tsl_bit0)*1e9'
-.meas tran tsl_idle when v(sl0)={0.5*vdd} rise=1 td=12.7n
-.meas tran tml_idle when v(xrow.ml1)={0.1*vdd} fall=1 td=12.7n
+.meas tran tsl_idle when v(sl0)={0.5*vdd} rise=1 td=33.1n
+.meas tran tml_idle when v(xrow.ml1)={0.1*vdd} fall=1 td=33.1n
 .meas tran t1st_idle_ns param='(tml_idle-tsl_idle)*1e9'
 .meas tran t1st_ns param='max(max(t1st_flip_ns,t1st_bit0_ns),t1st_idle_ns)'
 
 * line edge and en after the clock edge
-.meas tran tclk when v(clk)={0.5*vdd} rise=1 td=7n
-.meas tran tline when v(sl0)={0.9*vdd} rise=1 td=7n
-.meas tran ten when v(en)={0.5*vdd} rise=1 td=7.8n
+.meas tran tclk when v(clk)={0.5*vdd} rise=1 td=23.1n
+.meas tran tline when v(sl0)={0.9*vdd} rise=1 td=23.1n
+.meas tran ten when v(en)={0.5*vdd} rise=1 td=23.1n
 .meas tran sl_ns param='(tline-tclk)*1e9'
 .meas tran en_ns param='(ten-tclk)*1e9'
 .end
