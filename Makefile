@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
 
-.PHONY: all test check-generated test-ctrl test-bench test-macro signoff pending clean
+.PHONY: all test check-generated test-ctrl test-bench test-macro test-tools signoff pending clean crossings inflight
 
 all: $(BENCH_VVP) check-generated
 
@@ -27,7 +27,7 @@ check-generated:
 	python3 tools/gen_fixture.py build/macro.inc
 	cmp build/macro.inc benches/macro.inc
 
-test: all test-ctrl test-bench test-macro signoff pending
+test: all test-ctrl test-bench test-macro test-tools signoff pending
 
 test-ctrl:
 	bash tests/ctrl/run.sh
@@ -38,6 +38,11 @@ test-bench:
 test-macro:
 	bash tests/macro/run.sh
 
+# Tests of the scripts that read simulation results
+test-tools:
+	python3 tests/crossings/test_crossings.py
+	python3 tests/mismatch/test_record.py
+
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -47,3 +52,41 @@ pending:
 
 clean:
 	rm -rf build
+
+# Mismatch margins of the block benches: their rows with samples, run with 200 fixed-seed
+# samples at the rows' corners and recorded in doc/. signoff sim's exit status is not used,
+# because a sample beyond its limit is recorded; a sample that gave no value fails the record.
+MISMATCH_CONFIG := signoff/lamsearch.toml
+MISMATCH_BENCHES ?= sl_en row_logic detff_setup
+MISMATCH_SAMPLES ?= 200
+MISMATCH_JOBS ?= 2
+
+.PHONY: mismatch
+mismatch:
+	python3 tools/mismatch_record.py --config $(MISMATCH_CONFIG) --samples $(MISMATCH_SAMPLES) --plan $(MISMATCH_BENCHES)
+	@mkdir -p build/signoff
+	@for bench in $(MISMATCH_BENCHES); do \
+	  out=build/signoff/mismatch_$$bench; rm -rf $$out; \
+	  echo "signoff sim $$bench, $(MISMATCH_SAMPLES) samples, into $$out"; \
+	  signoff sim $(MISMATCH_CONFIG) $$bench --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $$out 2>&1 \
+	    | tee $$out.log; \
+	done
+	python3 tools/mismatch_record.py --config $(MISMATCH_CONFIG) --samples $(MISMATCH_SAMPLES) \
+	  --out doc/mismatch_$(MISMATCH_SAMPLES).rst $(foreach bench,$(MISMATCH_BENCHES),$(bench)=build/signoff/mismatch_$(bench))
+
+# Block benches at the crossings of the specification's ranges, tabled in doc/crossings.rst
+CROSSING_JOBS ?= 4
+
+crossings: all
+	python3 tools/crossings.py --jobs $(CROSSING_JOBS)
+
+# Clock stopped with a search in flight: the study deck at ff_hot, fs_hot and tt. The study
+# configuration is signoff/lamsearch.toml with the deck as one more bench.
+INFLIGHT_CONFIG := build/study/inflight.toml
+
+inflight:
+	@mkdir -p build/study
+	cp signoff/lamsearch.toml $(INFLIGHT_CONFIG)
+	printf '\n[[bench]]\nname = "inflight_stop"\ndeck = "benches/study/inflight_stop.sp"\nminutes = 60\n' >> $(INFLIGHT_CONFIG)
+	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner ff_hot --at hold=1e-5 --out build/study/inflight_ff
+	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner fs_hot,tt --at hold=1e-3 -j 2 --out build/study/inflight_slow

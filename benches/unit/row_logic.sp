@@ -1,105 +1,212 @@
-row logic unit test, first-segment capture, self-precharge and local and global match
+Row logic, local evaluation and its margins on one row
 * estimated wire loads, scaled in the crossing runs
 .param wire=1
-* supplies
-vdut vdd 0 {vdd}
-vbench vb 0 {vdd}
 
-* stimulus through kit buffers on the bench supply, edges at 2 ns + k * 2.5 ns
-vclk clks 0 pulse(0 {vdd} 2n 40p 40p 2.46n 5n)
-ven ens 0 pulse(0 {vdd} 2.4n 30p 30p 2.06n 2.5n)
-vinit inits 0 pwl(0 {vdd} 5.7n {vdd} 5.74n 0)
-vsl1 sl1s 0 pwl(0 0 9.8n 0 9.84n {vdd} 11.92n {vdd} 11.96n 0 19.8n 0 19.84n {vdd} 21.92n {vdd} 21.96n 0)
-vsl2 sl2s 0 pwl(0 0 12.2n 0 12.24n {vdd})
-vtop tops 0 pwl(0 0 12.2n 0 12.24n {vdd} 22.2n {vdd} 22.24n 0 24.7n 0 24.74n {vdd})
-xbclk clk clks vb 0 sg13g2_buf_1
-xben en ens vb 0 sg13g2_buf_4
-xbinit init inits vb 0 sg13g2_buf_1
-xbsl1 sl1 sl1s vb 0 sg13g2_buf_1
-xbsl2 sl2 sl2s vb 0 sg13g2_buf_1
-xbtop top sl2s vb 0 sg13g2_buf_1
-xbtop2 top2 tops vb 0 sg13g2_buf_1
+* supplies, bench buffers on their own
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
 
-* en is shared by 16 rows, so the other 15 rows load it as a wire and gates
+* clock 45 % high, rising at 2.725 + 5k ns and falling at 4.975 + 5k ns (source mid-levels),
+* five cycles
+* Each search's local evaluation falls in a high half, so it gets the short 2.25 ns transition.
+vclk clk_src 0 pulse(0 {vdd} 2.7n 50p 50p 2.2n 5n 5)
+xbclk clk clk_src vbuf 0 sg13g2_buf_4
+
+* init released in the first high half, with every flip-flop input low
+vinit init_src 0 pwl(0 {vdd} 3.8n {vdd} 3.85n 0)
+xbinit init init_src vbuf 0 sg13g2_buf_1
+
+* select clock and settle pulse, en shared by the 16 rows (wire inside en_gen, row gates here)
+xen clk init sck sckb en vdd 0 en_gen
 cen en 0 40f
 
-* first-segment line of one word, precharge, keeper, sense and a four-bit chain
-cml1 ml1 0 12f
-xpml ml1 pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpkm ml1 ml1s vdd vdd sg13_lv_pmos w=0.15u l=1u
-xpsm ml1s ml1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnsm ml1s ml1 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xc1 ml1 sl1 c1 0 sg13_lv_nmos w=0.3u l=0.13u
-xc2 c1 sl1 c2 0 sg13_lv_nmos w=0.3u l=0.13u
-xc3 c2 sl1 c3 0 sg13_lv_nmos w=0.3u l=0.13u
-xc4 c3 sl1 0 0 sg13_lv_nmos w=0.3u l=0.13u
+* data levels
+vhi hi_src 0 {vdd}
+xbhi hi hi_src vbuf 0 sg13g2_buf_1
+vlo lo_src 0 0
+xblo lo lo_src vbuf 0 sg13g2_buf_1
 
-* local chains, four series match devices each (0.3 um, the cell's), lines 0 and 1 always match
-xl0a lml0 sl2 l0a 0 sg13_lv_nmos w=0.3u l=0.13u
-xl0b l0a sl2 l0b 0 sg13_lv_nmos w=0.3u l=0.13u
-xl0c l0b sl2 l0c 0 sg13_lv_nmos w=0.3u l=0.13u
-xl0d l0c sl2 lft0 0 sg13_lv_nmos w=0.3u l=0.13u
-xl1a lml1 sl2 l1a 0 sg13_lv_nmos w=0.3u l=0.13u
-xl1b l1a sl2 l1b 0 sg13_lv_nmos w=0.3u l=0.13u
-xl1c l1b sl2 l1c 0 sg13_lv_nmos w=0.3u l=0.13u
-xl1d l1c sl2 lft1 0 sg13_lv_nmos w=0.3u l=0.13u
+* first segment: the stored nibble in the low halves from 4.975 and 14.975 ns, idle otherwise
+vv1b v1b_src 0 pwl(0 0 3.0n 0 3.05n {vdd} 8.0n {vdd} 8.05n 0 13.0n 0 13.05n {vdd} 18.0n {vdd} 18.05n 0)
+xbv1b v1b v1b_src vbuf 0 sg13g2_buf_1
 
-* line 2 misses the second key on its top bit, then shares charge with the next key
-xl2a lml2 top2 l2a 0 sg13_lv_nmos w=0.3u l=0.13u
-xl2b l2a top l2b 0 sg13_lv_nmos w=0.3u l=0.13u
-xl2c l2b top l2c 0 sg13_lv_nmos w=0.3u l=0.13u
-xl2d l2c top lft2 0 sg13_lv_nmos w=0.3u l=0.13u
+* second segment, launched 0.3 ns after the edge before the half that shows them
+* Key 0 misses on each chain's ground-end bit, so the upper nodes start precharged and the last
+* gate rises with the lines. Key 1 (from 7.725 ns) matches and is held, key 2 (from 17.725 ns)
+* misses on each chain's top bit, and key 3 (from 19.975 ns) matches again, turning the top
+* devices on over three discharged nodes with the foot off.
+vdage dage_src 0 pwl(0 0 5.25n 0 5.3n {vdd})
+xbdage dage dage_src vbuf 0 sg13g2_buf_1
+vdbge dbge_src 0 pwl(0 0 8.0n 0 8.05n {vdd})
+xbdbge dbge dbge_src vbuf 0 sg13g2_buf_1
+vdatop datop_src 0 pwl(0 0 15.25n 0 15.3n {vdd} 20.25n {vdd} 20.3n 0)
+xbdatop datop datop_src vbuf 0 sg13g2_buf_1
 
-* wire estimates of the row lines, and cell diffusion and gate overlap of the chain nodes
-cw0 lml0 0 {wire*4.8f}
-cw1 lml1 0 {wire*7.2f}
-cw2 lml2 0 {wire*9.6f}
-* the feet sit in the row beside each chain's ground-end cell, on the foot line
-xft0 lft0 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
-xft1 lft1 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
-xft2 lft2 win 0 0 sg13_lv_nmos w=0.7u l=0.13u
-cwin win 0 {wire*9.6f}
-ci0a l0a 0 0.5f
-ci0b l0b 0 0.5f
-ci0c l0c 0 0.5f
-ci1a l1a 0 0.5f
-ci1b l1b 0 0.5f
-ci1c l1c 0 0.5f
-ci2a l2a 0 0.5f
-ci2b l2b 0 0.5f
-ci2c l2c 0 0.5f
-cpre pre_n 0 5f
+* search-line drivers, 16 columns and the issue flag
+xsl0 sck sckb lo hi lo v1b sl0 slb0 vdd 0 sl_driver
+xsl1 sck sckb lo lo lo v1b sl1 slb1 vdd 0 sl_driver
+xsl2 sck sckb lo hi lo v1b sl2 slb2 vdd 0 sl_driver
+xsl3 sck sckb lo lo lo v1b sl3 slb3 vdd 0 sl_driver
+xsl4 sck sckb dage dbge hi hi sl4 slb4 vdd 0 sl_driver
+xsl5 sck sckb lo lo hi hi sl5 slb5 vdd 0 sl_driver
+xsl6 sck sckb hi hi hi hi sl6 slb6 vdd 0 sl_driver
+xsl7 sck sckb datop lo hi hi sl7 slb7 vdd 0 sl_driver
+xsl8 sck sckb dage dbge hi hi sl8 slb8 vdd 0 sl_driver
+xsl9 sck sckb lo lo hi hi sl9 slb9 vdd 0 sl_driver
+xsl10 sck sckb hi hi hi hi sl10 slb10 vdd 0 sl_driver
+xsl11 sck sckb datop lo hi hi sl11 slb11 vdd 0 sl_driver
+xsl12 sck sckb dage dbge hi hi sl12 slb12 vdd 0 sl_driver
+xsl13 sck sckb lo lo hi hi sl13 slb13 vdd 0 sl_driver
+xsl14 sck sckb hi hi hi hi sl14 slb14 vdd 0 sl_driver
+xsl15 sck sckb datop lo hi hi sl15 slb15 vdd 0 sl_driver
+xissue sck sckb hi hi hi lo issue issue_n vdd 0 sl_driver
+cissue issue 0 {wire*10f}
+
+* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
+csl0 sl0 0 {23.6f+wire*6.4f}
+cslb0 slb0 0 {23.6f+wire*6.4f}
+csl1 sl1 0 {23.6f+wire*6.4f}
+cslb1 slb1 0 {23.6f+wire*6.4f}
+csl2 sl2 0 {23.6f+wire*6.4f}
+cslb2 slb2 0 {23.6f+wire*6.4f}
+csl3 sl3 0 {23.6f+wire*6.4f}
+cslb3 slb3 0 {23.6f+wire*6.4f}
+csl4 sl4 0 {23.6f+wire*6.4f}
+cslb4 slb4 0 {23.6f+wire*6.4f}
+csl5 sl5 0 {23.6f+wire*6.4f}
+cslb5 slb5 0 {23.6f+wire*6.4f}
+csl6 sl6 0 {23.6f+wire*6.4f}
+cslb6 slb6 0 {23.6f+wire*6.4f}
+csl7 sl7 0 {23.6f+wire*6.4f}
+cslb7 slb7 0 {23.6f+wire*6.4f}
+csl8 sl8 0 {23.6f+wire*6.4f}
+cslb8 slb8 0 {23.6f+wire*6.4f}
+csl9 sl9 0 {23.6f+wire*6.4f}
+cslb9 slb9 0 {23.6f+wire*6.4f}
+csl10 sl10 0 {23.6f+wire*6.4f}
+cslb10 slb10 0 {23.6f+wire*6.4f}
+csl11 sl11 0 {23.6f+wire*6.4f}
+cslb11 slb11 0 {23.6f+wire*6.4f}
+csl12 sl12 0 {23.6f+wire*6.4f}
+cslb12 slb12 0 {23.6f+wire*6.4f}
+csl13 sl13 0 {23.6f+wire*6.4f}
+cslb13 slb13 0 {23.6f+wire*6.4f}
+csl14 sl14 0 {23.6f+wire*6.4f}
+cslb14 slb14 0 {23.6f+wire*6.4f}
+csl15 sl15 0 {23.6f+wire*6.4f}
+cslb15 slb15 0 {23.6f+wire*6.4f}
+
+* row under test, written once through .ic, word line off
+xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n ml1s lml0 lml1 lml2 win vdd 0 cam_row
+rbl0 bl0 vdd 100k
+rblb0 blb0 vdd 100k
+rbl1 bl1 vdd 100k
+rblb1 blb1 vdd 100k
+rbl2 bl2 vdd 100k
+rblb2 blb2 vdd 100k
+rbl3 bl3 vdd 100k
+rblb3 blb3 vdd 100k
+rbl4 bl4 vdd 100k
+rblb4 blb4 vdd 100k
+rbl5 bl5 vdd 100k
+rblb5 blb5 vdd 100k
+rbl6 bl6 vdd 100k
+rblb6 blb6 vdd 100k
+rbl7 bl7 vdd 100k
+rblb7 blb7 vdd 100k
+rbl8 bl8 vdd 100k
+rblb8 blb8 vdd 100k
+rbl9 bl9 vdd 100k
+rblb9 blb9 vdd 100k
+rbl10 bl10 vdd 100k
+rblb10 blb10 vdd 100k
+rbl11 bl11 vdd 100k
+rblb11 blb11 vdd 100k
+rbl12 bl12 vdd 100k
+rblb12 blb12 vdd 100k
+rbl13 bl13 vdd 100k
+rblb13 blb13 vdd 100k
+rbl14 bl14 vdd 100k
+rblb14 blb14 vdd 100k
+rbl15 bl15 vdd 100k
+rblb15 blb15 vdd 100k
+.ic v(xrow.xb0.d)=1 v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)=1 v(xrow.xb2.d)=1 v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)=1 v(xrow.xb4.d)=1 v(xrow.xb4.db)=0 v(xrow.xb5.d)=0 v(xrow.xb5.db)=1 v(xrow.xb6.d)=1 v(xrow.xb6.db)=0 v(xrow.xb7.d)=0 v(xrow.xb7.db)=1
+.ic v(xrow.xb8.d)=1 v(xrow.xb8.db)=0 v(xrow.xb9.d)=0 v(xrow.xb9.db)=1 v(xrow.xb10.d)=1 v(xrow.xb10.db)=0 v(xrow.xb11.d)=0 v(xrow.xb11.db)=1 v(xrow.xb12.d)=1 v(xrow.xb12.db)=0 v(xrow.xb13.d)=0 v(xrow.xb13.db)=1 v(xrow.xb14.d)=1 v(xrow.xb14.db)=0 v(xrow.xb15.d)=0 v(xrow.xb15.db)=1
 
 * row logic under test
 xfirst ml1s clk init ck ckb mlr1 vdd 0 ml_first
 xprech mlr1 ck ckb en init ff1 ff2 pre_n vdd 0 self_prech
 xmatch lml0 lml1 lml2 win pre_n mlr1 ff1 ff2 en ck ckb init mraw match vdd 0 lg_match
+cpre pre_n 0 {wire*5f}
 cmraw mraw 0 15f
 cmatch match 0 5f
 
-.tran 5p 34n
+* trip-point probe, idle until 25.2 ns
+* Once the last transient figure is taken and the clock has stopped, each local line is forced
+* through 1 ohm down a 1.5 ns ramp and back up. The sense lags the ramp by about the same amount
+* both ways, so the mean of the line levels at its two mid-rail crossings is its static trip
+* point (1 to 5 mV below a .dc sweep of the sense and its loads, at all five corners). The
+* forcing sources are bench probes and carry no current before 25.2 ns.
+vramp ramp 0 pwl(0 {vdd} 25.3n {vdd} 26.8n {0.3*vdd} 28.3n {vdd})
+bforce0 0 lml0 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml0))'
+bforce1 0 lml1 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml1))'
+bforce2 0 lml2 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml2))'
 
-* search 1 on SL1 in T3, all local lines match
-.meas tran ml1_capture find v(mlr1) at=13n
-.meas tran t_en_foot trig v(en) val={vdd/2} rise=5 targ v(win) val={vdd/2} rise=1
-.meas tran t_en_sense trig v(en) val={vdd/2} rise=5 targ v(xmatch.sense0) val={vdd/2} rise=1
-.meas tran t_edge_mraw trig v(clk) val={vdd/2} fall=3 targ v(mraw) val={vdd/2} rise=1
-.meas tran match_first find v(match) at=18.5n
+* A shunt of 1 TOhm on every node keeps the operating point of nodes that only leakage holds
+.options rshunt=1e12
+.tran 5p 28.4n 0 20p
 
-* self-precharge in T6, from en rising
-.meas tran t_en_pre trig v(en) val={vdd/2} rise=7 targ v(pre_n) val={vdd/2} fall=1
-.meas tran t_en_ml1_90 trig v(en) val={vdd/2} rise=7 targ v(ml1) val={0.9*vdd} rise=1
-.meas tran t_en_lml0_90 trig v(en) val={vdd/2} rise=7 targ v(lml0) val={0.9*vdd} rise=1
-.meas tran t_edge_pre_off trig v(clk) val={vdd/2} fall=4 targ v(pre_n) val={vdd/2} rise=2
-.meas tran pre_n_min_busy min v(pre_n) from=12n to=16.95n
-.meas tran pre_n_min_reuse min v(pre_n) from=20.5n to=26.95n
+* edges: search 1 evaluates in 7.725 to 9.975 ns and is captured at 12.725 ns
+.meas tran ml1_capture find v(mlr1) at=9.5n
+.meas tran t_en trig v(clk) val={vdd/2} rise=2 targ v(en) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense0 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense0) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense1 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense1) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense2 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense2) val={vdd/2} rise=1 td=7.8n
+.meas tran t_close trig v(clk) val={vdd/2} rise=2 targ v(win) val={vdd/2} fall=1 td=9.9n
+.meas tran t_mraw trig v(clk) val={vdd/2} rise=2 targ v(mraw) val={vdd/2} rise=1 td=9.9n
+.meas tran t_capture trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} rise=3
+.meas tran match_first find v(match) at=13.5n
 
-* search 2 reuses the nibble in T7, line 2 misses, then the next key shares charge
-.meas tran lml2_min_share min v(lml2) from=24.5n to=27n
-.meas tran match_second max v(match) from=27.6n to=29.4n
-.meas tran mraw_max_idle max v(mraw) from=18n to=24.5n
+* local evaluation from en, the slowest of the three lines, in ns
+.meas tran t_en_sense0_ns param='1e9*(t_sense0 - t_en)'
+.meas tran t_en_sense1_ns param='1e9*(t_sense1 - t_en)'
+.meas tran t_en_sense2_ns param='1e9*(t_sense2 - t_en)'
+.meas tran t_en_sense_ns param='max(max(t_en_sense0_ns, t_en_sense1_ns), t_en_sense2_ns)'
 
-* energy of the row logic over the run
-.meas tran qrow integ i(vdut) from=7n to=32n
-.meas tran e_row_fj param='-qrow*vdd*1e15'
+* slowest sense against the foot turning off at the end of its transition, in ns
+.meas tran window_slack_ns param='1e9*(t_close - t_en) - t_en_sense_ns'
+
+* slowest sense through the and3 and nor2 to the match flip-flop's capturing edge, in ns
+* The nor2 also waits for the slot (ff1 and not ff2), which opens at the edge that closes the
+* window. The setup of 0.20 ns from the clock pin is the match flip-flop's at ss_cold, the
+* largest of the corners (data through a kit buffer into 15 fF, clock to q pushed out by 10 %).
+.param setup_match=0.20
+.meas tran match_slack_ns param='1e9*(t_capture - t_mraw) - setup_match'
+
+* self-precharge after search 1, from en rising at 12.725 ns
+.meas tran t_en_pre trig v(en) val={vdd/2} rise=1 td=12.8n targ v(pre_n) val={vdd/2} fall=1 td=12.8n
+.meas tran t_en_ml1_90 trig v(en) val={vdd/2} rise=1 td=12.8n targ v(xrow.ml1) val={0.9*vdd} rise=1 td=12.8n
+.meas tran t_en_lml2_90 trig v(en) val={vdd/2} rise=1 td=12.8n targ v(lml2) val={0.9*vdd} rise=1 td=12.8n
+
+* search 2 misses on every top bit in 17.725 to 19.975 ns, then key 3 shares charge
+.meas tran lml0_low min v(lml0) from=19.9n to=22.8n
+.meas tran lml1_low min v(lml1) from=19.9n to=22.8n
+.meas tran lml2_low min v(lml2) from=19.9n to=22.8n
+.meas tran match_second max v(match) from=23.3n to=24.3n
+
+* trip points of the three senses
+.meas tran trip0_down find v(lml0) when v(xmatch.sense0)={vdd/2} rise=1 td=25.3n
+.meas tran trip0_up find v(lml0) when v(xmatch.sense0)={vdd/2} fall=1 td=26.8n
+.meas tran trip1_down find v(lml1) when v(xmatch.sense1)={vdd/2} rise=1 td=25.3n
+.meas tran trip1_up find v(lml1) when v(xmatch.sense1)={vdd/2} fall=1 td=26.8n
+.meas tran trip2_down find v(lml2) when v(xmatch.sense2)={vdd/2} rise=1 td=25.3n
+.meas tran trip2_up find v(lml2) when v(xmatch.sense2)={vdd/2} fall=1 td=26.8n
+.meas tran trip0 param='(trip0_down + trip0_up)/2'
+.meas tran trip1 param='(trip1_down + trip1_up)/2'
+.meas tran trip2 param='(trip2_down + trip2_up)/2'
+
+* missed lines against their own sense's trip point, and their lowest level, in VDD
+.meas tran share_margin param='min(min(lml0_low - trip0, lml1_low - trip1), lml2_low - trip2)/vdd'
+.meas tran share_low param='min(min(lml0_low, lml1_low), lml2_low)/vdd'
+.meas tran trip_high param='max(max(trip0, trip1), trip2)/vdd'
 .end
