@@ -55,7 +55,8 @@ clean:
 
 # Mismatch margins of the block benches: their rows with samples, run with 200 fixed-seed
 # samples at the rows' corners and recorded in doc/. signoff sim's exit status is not used,
-# because a sample beyond its limit is recorded; a sample that gave no value fails the record.
+# because a sample beyond its limit is recorded; a sample that gave no value is listed on the
+# page and fails the record.
 MISMATCH_CONFIG := signoff/lamsearch.toml
 MISMATCH_BENCHES ?= sl_en row_logic detff_setup
 MISMATCH_SAMPLES ?= 200

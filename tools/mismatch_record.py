@@ -72,6 +72,30 @@ def read_values(folder):
     return values
 
 
+def read_logged(folder, bench, row, samples, values):
+    """A row's values from each sample's ngspice log (its 'NAME = VALUE' line), for a row that signoff sim
+    left out of values.csv because some sample gave no value. Returns the values added."""
+    netlists = {value[2] for value in values.values()}
+    netlist = netlists.pop() if len(netlists) == 1 else "unknown"
+    measure = row["figure"].partition(".")[2]
+    line = re.compile(rf"^{re.escape(measure)}\s*=\s*(\S+)\s*$", re.M)
+    added = {}
+    for corner in row["corners"]:
+        for sample in range(1, samples + 1):
+            log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+            found = line.findall(log.read_text(errors="replace")) if log.is_file() else []
+            if not found:
+                continue
+            try:
+                value = float(found[-1])
+            except ValueError:
+                raise RecordError(f"{log}: {measure} = '{found[-1]}' is not a number") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{log}: {measure} = '{found[-1]}' is not finite")
+            added[(row["name"], corner, sample)] = (found[-1], value, netlist)
+    return added
+
+
 def read_cpu(folder, bench, corner, sample):
     """ngspice's analysis time of one sample, from its run.log."""
     log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
@@ -81,6 +105,17 @@ def read_cpu(folder, bench, corner, sample):
     if not times:
         raise RecordError(f"{log} gives no analysis time")
     return float(times[-1])
+
+
+def read_reason(folder, bench, corner, sample):
+    """ngspice's first error line of a sample that gave no value, or why there is none."""
+    log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+    if not log.is_file():
+        return "no run.log"
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Error"):
+            return line.strip()
+    return "no error line in run.log"
 
 
 def margin(row, value):
@@ -96,18 +131,19 @@ def margin(row, value):
 
 
 def summarize(row, corner, samples, values):
-    """Values of one row at one corner in sample order, its worst sample and the samples beyond the limit."""
+    """Values of one row at one corner in sample order (None where a sample gave no value), its worst
+    sample, the samples beyond the limit and the samples that gave no value."""
     missing = [n for n in range(1, samples + 1) if (row["name"], corner, n) not in values]
-    if missing:
-        shown = ", ".join(map(str, missing[:10])) + (" ..." if len(missing) > 10 else "")
-        raise RecordError(f"row {row['name']} at {corner}: {len(missing)} of {samples} samples gave no value ({shown})")
+    if len(missing) == samples:
+        raise RecordError(f"row {row['name']} at {corner}: none of {samples} samples gave a value")
     extra = sorted(n for (name, where, n) in values if name == row["name"] and where == corner and n > samples)
     if extra:
         raise RecordError(f"row {row['name']} at {corner}: samples beyond {samples} found ({extra[0]} ...)")
-    series = [values[(row["name"], corner, n)] for n in range(1, samples + 1)]
-    worst = min(range(samples), key=lambda i: margin(row, series[i][1]))
-    failed = [i + 1 for i in range(samples) if margin(row, series[i][1]) < 0]
-    return {"series": series, "worst": worst + 1, "failed": failed}
+    series = [values.get((row["name"], corner, n)) for n in range(1, samples + 1)]
+    present = [i for i in range(samples) if series[i] is not None]
+    worst = min(present, key=lambda i: margin(row, series[i][1]))
+    failed = [i + 1 for i in present if margin(row, series[i][1]) < 0]
+    return {"series": series, "worst": worst + 1, "failed": failed, "novalue": missing}
 
 
 def limit_text(row):
@@ -127,12 +163,19 @@ def collect(config, samples, runs):
         rows = load_rows(config, bench)
         values = read_values(folder)
         for row in rows:
+            logged = not any(key[0] == row["name"] for key in values)
+            if logged:
+                values.update(read_logged(folder, bench, row, samples, values))
             for corner in row["corners"]:
                 summary = summarize(row, corner, samples, values)
-                cpu = [read_cpu(folder, bench, corner, n) for n in range(1, samples + 1)]
+                summary["logged"] = logged
+                summary["reasons"] = {n: read_reason(folder, bench, corner, n) for n in summary["novalue"]}
+                cpu = [read_cpu(folder, bench, corner, n) for n in range(1, samples + 1)
+                       if n not in summary["novalue"]]
                 worst = summary["series"][summary["worst"] - 1][0]
                 print(f"  {row['name']} at {corner}: worst {worst} {row['unit']} (sample {summary['worst']}),"
-                      f" {len(summary['failed'])} of {samples} beyond the limit")
+                      f" {len(summary['failed'])} of {samples} beyond the limit,"
+                      f" {len(summary['novalue'])} of {samples} gave no value")
                 results.append((bench, row, corner, summary, cpu))
     return results
 
@@ -144,7 +187,7 @@ def table(header, lines):
 
 
 def spread(series):
-    numbers = [value[1] for value in series]
+    numbers = [value[1] for value in series if value is not None]
     mean = sum(numbers) / len(numbers)
     sigma = math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1)) if len(numbers) > 1 else 0.0
     return mean, sigma
@@ -153,14 +196,15 @@ def spread(series):
 def render(config, samples, results):
     title = f"Mismatch margins, {samples} samples"
     benches = sorted({bench for bench, *_ in results})
-    netlists = sorted({value[2] for *_, summary, _ in results for value in summary["series"]})
+    netlists = sorted({value[2] for *_, summary, _ in results for value in summary["series"] if value})
     text = [title, "=" * len(title), "",
             f"This page is generated by ``make mismatch``, which runs ``signoff sim`` with {samples} fixed-seed",
             "mismatch samples of the rows with samples on the benches "
             + ", ".join(f"``{bench}``" for bench in benches) + ",",
             "each at its rows' corners, and records them with ``tools/mismatch_record.py``. Do not edit it",
             f"by hand. The limits and corners are those of the rows in ``{config}``. A sample beyond",
-            "its row's limit is counted as a failure and listed under its row.",
+            "its row's limit is counted as a failure and listed under its row; so is a sample that gave",
+            "no value, with ngspice's first error line, and the command then exits non-zero.",
             f"Every figure is from the {' and '.join(netlists)} netlist, as signoff reports it.", ""]
 
     text += ["Summary", "-------", ""]
@@ -170,9 +214,10 @@ def render(config, samples, results):
         mean, sigma = spread(summary["series"])
         lines.append([row["name"], row["figure"], corner, f"{limit_text(row)} {row['unit']}",
                       f"{worst} (sample {summary['worst']})", f"{mean:.4g}", f"{sigma:.3g}",
-                      f"{len(summary['failed'])} of {samples}", f"{sum(cpu) / len(cpu):.0f} / {max(cpu):.0f}"])
-    text += table(["row", "figure", "corner", "limit", "worst", "mean", "sigma", "failures",
-                   "CPU s a sample, mean / max"], lines)
+                      f"{len(summary['failed'])} of {samples}", f"{len(summary['novalue'])} of {samples}",
+                      f"{sum(cpu) / len(cpu):.0f} / {max(cpu):.0f}"])
+    text += table(["row", "figure", "corner", "limit", "worst", "mean", "sigma", "beyond the limit",
+                   "no value", "CPU s a sample, mean / max"], lines)
 
     for bench, row, corner, summary, cpu in results:
         heading = f"{row['name']} at {corner}"
@@ -183,11 +228,19 @@ def render(config, samples, results):
             text += [f"Samples beyond the limit ({len(summary['failed'])}): "
                      + ", ".join(map(str, summary["failed"])) + ".", ""]
         else:
-            text += ["No sample is beyond the limit.", ""]
+            text += ["No sample that gave a value is beyond the limit.", ""]
+        if summary["logged"]:
+            text += ["signoff sim wrote no value of this row to its values table, because some sample gave",
+                     f"none; the values below are read from each sample's ngspice log (the line "
+                     f"``{row['figure'].partition('.')[2]} = VALUE``).", ""]
+        if summary["novalue"]:
+            text += [f"Samples that gave no value ({len(summary['novalue'])}):", ""]
+            text += [f"- sample {n}: {summary['reasons'][n]}" for n in summary["novalue"]] + [""]
         lines = []
         for first in range(0, samples, 10):
             chunk = summary["series"][first:first + 10]
-            lines.append([f"{first + 1}"] + [value[0] for value in chunk] + [""] * (10 - len(chunk)))
+            lines.append([f"{first + 1}"] + [value[0] if value else "no value" for value in chunk]
+                         + [""] * (10 - len(chunk)))
         text += table(["sample"] + [f"+{k}" for k in range(10)], lines)
     return "\n".join(text).rstrip() + "\n"
 
@@ -220,6 +273,9 @@ def main(argv=None):
         results = collect(args.config, args.samples, [parse_run(run) for run in args.runs])
         Path(args.out).write_text(render(args.config, args.samples, results))
         print(f"wrote {args.out}")
+        novalue = sum(len(summary["novalue"]) for *_, summary, _ in results)
+        if novalue:
+            raise RecordError(f"{novalue} samples gave no value; they are listed in {args.out}")
         return 0
     except (RecordError, argparse.ArgumentTypeError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"mismatch record FAILED: {error}", file=sys.stderr)

@@ -94,7 +94,9 @@ with tempfile.TemporaryDirectory() as temp:
     refused("a missing run folder", lambda: record.read_values(temp / "none"))
     refused("a bench with no row with samples", lambda: record.load_rows(config, "absent"))
     short = record.read_values(make_run(temp / "short", "demo", [("slack", "tt", "ns", ["0.1", "0.2"])]))
-    refused("a missing sample", lambda: record.summarize(slack, "tt", 3, short))
+    summary = record.summarize(slack, "tt", 3, short)
+    check("a missing sample is listed as giving no value", summary["novalue"] == [3] and summary["worst"] == 1
+          and summary["series"][2] is None)
     refused("a missing corner", lambda: record.summarize(slack, "ff_hot", 2, short))
     refused("more samples than asked", lambda: record.summarize(slack, "tt", 1, short))
     for name, value in [("a value that is not a number", "abc"), ("a value of nan", "nan"), ("an empty value", "")]:
@@ -122,6 +124,42 @@ with tempfile.TemporaryDirectory() as temp:
     result = subprocess.run([sys.executable, str(root / "tools" / "mismatch_record.py"), "--config", str(config),
                              "--samples", "3", "--out", str(page_path), f"demo={run}"], capture_output=True, text=True)
     check("the command writes the page for complete runs", result.returncode == 0 and page_path.is_file())
+
+    # a sample that gave no value is written down with ngspice's error, and the command fails
+    gap = make_run(temp / "gap", "demo", [
+        ("slack", "tt", "ns", ["0.25", "0.125", "0.5"]),
+        ("slack", "ff_hot", "ns", ["0.05", "0.02", "0.01"]),
+        ("late", "ss_cold", "ns", ["1.2", "1.3", "1.4"]),
+    ])
+    values_csv = gap / "spec" / "values.csv"
+    values_csv.write_text("\n".join(line for line in values_csv.read_text().splitlines()
+                                    if not line.startswith("slack,tt sample 2,")) + "\n")
+    (gap / "spec" / "demo" / "tt_sample_2" / "run.log").write_text(
+        "Error: The operating point could not be simulated successfully.\n")
+    page_path.unlink()
+    result = subprocess.run([sys.executable, str(root / "tools" / "mismatch_record.py"), "--config", str(config),
+                             "--samples", "3", "--out", str(page_path), f"demo={gap}"], capture_output=True, text=True)
+    page = page_path.read_text() if page_path.is_file() else ""
+    check("the command exits non-zero on a sample that gave no value",
+          result.returncode != 0 and "1 samples gave no value" in result.stderr)
+    check("the page lists that sample with ngspice's error",
+          "- sample 2: Error: The operating point could not be simulated successfully." in page
+          and '"1", "0.25", "no value", "0.5"' in page and '"1 of 3"' in page)
+    check("the worst is taken over the samples that gave a value", '"0.25 (sample 1)"' in page)
+
+    # a row that signoff left out of values.csv is read from the samples' logs
+    for sample, text in [(1, "slack_ns = 2.5e-01\n"), (2, "Error: Transient op failed\n"), (3, "slack_ns =  5.0e-01\n")]:
+        log = gap / "spec" / "demo" / f"tt_sample_{sample}" / "run.log"
+        log.write_text(text + "Total analysis time (seconds) = 10\n")
+    (gap / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nlate,ss_cold sample 1,1.2,ns,schematic\n"
+                                             "late,ss_cold sample 2,1.3,ns,schematic\nlate,ss_cold sample 3,1.4,ns,schematic\n")
+    values_read = record.read_values(gap)
+    logged = record.read_logged(gap, "demo", slack, 3, values_read)
+    check("values of a row missing from values.csv read from the logs",
+          sorted(logged) == [("slack", "tt", 1), ("slack", "tt", 3)] and logged[("slack", "tt", 3)][1] == 0.5
+          and logged[("slack", "tt", 1)][2] == "schematic")
+    (gap / "spec" / "demo" / "tt_sample_3" / "run.log").write_text("slack_ns = nan\n")
+    refused("a logged value of nan", lambda: record.read_logged(gap, "demo", slack, 3, values_read))
 
 print(f"{failures} failed" if failures else "all passed")
 sys.exit(1 if failures else 0)
