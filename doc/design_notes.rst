@@ -76,24 +76,33 @@ holds the miss above 0.75 VDD at fs_hot and keeps T1st under 1.2 ns at ss_cold. 
 plan expected a longer-channel PMOS pass device; the row figures above are why minimum length
 was chosen.
 
-With this cell the row benches give, from the schematic (``benches/t1st.sp`` and
-``benches/mlmargin.sp``, one row with its search-line drivers, en_gen and ml_first, in the
-clean-clone CI run of commit c0ed36b; match_frac is the highest and miss_frac the lowest of the 20
-mismatch samples; SL edge is from the rising clock edge to line 0 at 0.9 VDD, with four drivers on
-the select clock):
+With this cell the row benches give the figures below, from the schematic. Both decks include one
+row fixture (``benches/row.inc``): the clock at 45 % duty through a kit buffer, en_gen, the four
+first-segment search-line drivers with the column loads of the other fifteen rows, the row, ml_first
+on ml1s and self_prech driving pre_n from the word's own flip-flops. A word is therefore precharged
+by its own self-precharge three transitions after a hit and released by en at the next edge, as in
+the macro. ``benches/t1st.sp`` times a full match right after that precharge, with all bits flipped,
+bit 0 flipped or the lines idle during the precharge, and reports the worst.
+``benches/mlmargin.sp`` takes match_frac at the capturing edge of a full match and miss_frac as the
+lowest ML1 through the capturing edge of a miss on bit 0, evaluated right after the word's own
+precharge with bit 3 flipped on the lines during it (the chain nodes then start at ground).
+match_frac is the highest and miss_frac the lowest of 20 mismatch samples; SL edge is from the rising
+clock edge to line 0 at 0.9 VDD. Figures are from the clean-clone CI run of commit 3cf296f.
 
-======== ======= ============ ============= ============
-corner   t1st ns match_frac   miss_frac     SL edge ns
-======== ======= ============ ============= ============
-tt       0.509   7.5e-6       0.898         0.43
-ss_cold  0.949   2.0e-4       0.925         0.68
-ff_hot   0.408   4.6e-5       0.872         0.31
-sf_cold  0.823   9.5e-6       0.940         0.54
-fs_hot   0.430   3.1e-6       0.816         0.38
-======== ======= ============ ============= ============
+======== ======= ============ ============= ============ ==========
+corner   t1st ns match_frac   miss_frac     SL edge ns   en ns
+======== ======= ============ ============= ============ ==========
+tt       0.512   6.6e-6       0.900         0.45         0.60
+ss_cold  0.925   2.7e-4       0.929         0.71         0.94
+ff_hot   0.411   3.9e-5       0.868         0.33         0.44
+sf_cold  0.818   8.1e-6       0.943         0.57         0.76
+fs_hot   0.433   4.1e-6       0.817         0.40         0.53
+======== ======= ============ ============= ============ ==========
 
 fs_hot is the tightest corner for the miss, as the cell study found. T1st at ss_cold is inside
-the 1.2 ns limit and the 1.0 ns design target.
+the 1.2 ns limit and the 1.0 ns design target. Before the fixture was shared, the decks drove pre_n
+from a kit NAND2 and a timed source; against the CI run of commit c0ed36b on those decks, T1st moved
+by 3 to 24 ps and the worst miss by less than 0.01 VDD.
 
 Blocks
 ------
@@ -102,12 +111,16 @@ Each block was first proven on its own deck in ``benches/unit`` with kit standar
 series-resistor sources at its inputs and its real next stage as load. The figures are from
 ``signoff sim`` of those decks.
 
-DETFF (``benches/unit/detff.sp``: four flip-flops on one row clock leaf, chained as mlr1, ff1, ff2)
+DETFF (``benches/unit/detff.sp``: four flip-flops on one row clock leaf, chained as mlr1, ff1, ff2,
+and a row of its own whose clock stops for 10 us high and then 10 us low; ``benches/unit/detff_setup.sp``:
+data arriving 200 ps down to 20 ps before each edge)
 
-The flop has 22 transistors: a local clear inverter, two clocked-inverter latches of opposite phase
-and two clocked inverters that drive q from whichever latch is closed. The latch nodes are dynamic
-while closed, which is safe because the core clock never stops while a flop holds state (init
-clears every flop whenever the clock gate is shut).
+The flop has 34 transistors: a local clear inverter, two clocked-inverter latches of opposite phase,
+two clocked inverters that drive q from whichever latch is closed, and for each latch a minimum
+keeper inverter with a clocked feedback stack that holds the latch node while it is closed. The
+keeper inverter follows its node while the latch is open, so closing the latch starts no fight, and
+the feedback's pull-down shares the input's clear device, so the clear still wins. Every flop
+therefore holds its state with the clock stopped in either phase.
 
 .. list-table::
    :header-rows: 1
@@ -119,30 +132,45 @@ clears every flop whenever the clock gate is shut).
      - sf_cold
      - fs_hot
    * - clk pin to q, worst of four edge and data cases (ns)
-     - 0.243
-     - 0.396
-     - 0.178
-     - 0.330
-     - 0.218
+     - 0.267
+     - 0.434
+     - 0.194
+     - 0.364
+     - 0.235
    * - energy a cycle a flop, random data (fJ)
-     - 17.6
-     - 13.7
-     - 22.8
-     - 14.1
-     - 21.9
-   * - closed latch node held low after 2.75 ns (V)
-     - 0.12
-     - 0.10
-     - 0.13
-     - 0.10
-     - 0.13
+     - 20.5
+     - 15.8
+     - 27.0
+     - 16.3
+     - 25.6
+   * - q through 10 us stops high and low, least distance from the wrong rail (VDD)
+     - 0.9998
+     - 0.9997
+     - 0.9998
+     - 0.9997
+     - 0.9998
+   * - setup at the row clock pin, worst of both edges and data directions (ps)
+     - 51
+     - 92
+     - 41
+     - 62
+     - 41
 
-The energy meets the 20 fJ budget of DR11 at tt. The clk-to-q figure includes the row's
-two-inverter clock leaf.
+The keepers cost 3 fJ a cycle at tt (17.6 fJ before) and 20 to 40 ps of clk-to-q, most of it in the
+row clock leaf, which now carries four more minimum gates a flop. The clk-to-q figure includes the
+leaf's two inverters. The setup is longest for falling data at a falling edge, where latch b's node
+falls through two minimum NMOS devices in series. Under mismatch (20 samples at ss_cold, the row
+``detff_setup``) it stays between 81 and 109 ps, against a bound of 150 ps: the timing budget gives
+the ML1 sense and the first-segment flip-flop's setup 0.4 ns of the 2.25 ns transition. Figures
+are from ``signoff sim`` of the two decks at the five corners on commit e28bafd. The macro's power
+at tt went from 0.778 mW (CI run of commit cfa29bf) to 0.801 mW (CI run of commit 3cf296f); between
+the two came the keepers of all 68 flops (four a word and four in the output stage) and the
+bench's clock gate, against the 1 mW limit.
 
 Row logic (``benches/unit/row_logic.sp``: ml_first, self_prech and lg_match with a modelled ML1 and
 three four-device local chains of the cell's 0.3 um match devices, their feet on the row's foot line
-and the estimated wires of the row)
+and the estimated wires of the row; ``signoff sim`` at the five corners without mismatch on commit
+3cf296f)
 
 .. list-table::
    :header-rows: 1
@@ -155,26 +183,40 @@ and the estimated wires of the row)
      - fs_hot
      - budget
    * - en rise to the nearest local line's sense (ns)
-     - 0.47
-     - 0.91
-     - 0.33
-     - 0.72
-     - 0.38
+     - 0.49
+     - 0.90
+     - 0.34
+     - 0.73
+     - 0.40
      - 1.4
    * - en rise to ML1 at 0.9 VDD (ns)
-     - 0.25
-     - 0.39
-     - 0.18
-     - 0.30
-     - 0.23
+     - 0.24
+     - 0.36
+     - 0.17
+     - 0.29
+     - 0.21
      - 1.0
+   * - slowest local sense ahead of the foot's turn-off (ns)
+     - 1.34
+     - 0.62
+     - 1.59
+     - 0.91
+     - 1.49
+     - above 0
    * - missed local line during the next key's charge sharing (VDD)
-     - 0.85
-     - 0.85
-     - 0.82
-     - 0.88
-     - 0.82
+     - 0.83
+     - 0.86
+     - 0.80
+     - 0.86
+     - 0.79
      - above 0.75
+   * - the same, above its sense's trip point (VDD)
+     - 0.31
+     - 0.35
+     - 0.28
+     - 0.32
+     - 0.30
+     - above 0
 
 Write path (``benches/unit/write.sp``): the word line rises in 0.13 ns (10 to 90 %) and a cell flips
 0.29 to 0.34 ns after the clock edge at sf_cold, against 1 ns.
@@ -183,7 +225,8 @@ Search-line drivers and en (``benches/unit/sl_en.sp``: en_gen with its replica, 
 select clock with every line switching at every edge into 30 fF, and 40 fF of row gates on en). en
 falls one AOI22 and one inverter after each clock edge and rises when the replica line of the new
 phase crosses the AOI22's threshold. Figures are for the rising and the falling clock edge, in ns
-after the clock pin's edge; a line has settled at 0.9 VDD (or 0.1 VDD when falling).
+after the clock pin's edge; a line has settled at 0.9 VDD (or 0.1 VDD when falling). ``signoff sim``
+at the five corners without mismatch on commit 3cf296f.
 
 .. list-table::
    :header-rows: 1
@@ -196,36 +239,36 @@ after the clock pin's edge; a line has settled at 0.9 VDD (or 0.1 VDD when falli
      - en rise after the slowest line
    * - tt
      - 0.19 / 0.16
-     - 0.17 / 0.21
+     - 0.14 / 0.19
      - 0.45 / 0.47
      - 0.60 / 0.60
      - 0.15 / 0.13
    * - ss_cold
      - 0.30 / 0.25
-     - 0.26 / 0.34
+     - 0.23 / 0.31
      - 0.70 / 0.73
-     - 0.93 / 0.94
+     - 0.94 / 0.94
      - 0.23 / 0.21
    * - ff_hot
      - 0.13 / 0.11
-     - 0.13 / 0.16
-     - 0.32 / 0.33
+     - 0.11 / 0.14
+     - 0.33 / 0.34
      - 0.44 / 0.43
-     - 0.11 / 0.10
+     - 0.11 / 0.09
    * - sf_cold
      - 0.23 / 0.19
-     - 0.23 / 0.28
-     - 0.56 / 0.57
-     - 0.76 / 0.74
-     - 0.20 / 0.17
+     - 0.20 / 0.25
+     - 0.56 / 0.58
+     - 0.76 / 0.75
+     - 0.19 / 0.17
    * - fs_hot
-     - 0.17 / 0.15
-     - 0.14 / 0.19
-     - 0.39 / 0.42
+     - 0.16 / 0.15
+     - 0.12 / 0.17
+     - 0.40 / 0.42
      - 0.53 / 0.53
      - 0.13 / 0.11
 
-So en is low before any line reaches mid-rail and rises 0.10 to 0.23 ns after the slowest line has
+So en is low before any line reaches mid-rail and rises 0.09 to 0.23 ns after the slowest line has
 settled. The plan's budgets of 0.35 ns for the line and 0.45 ns for en are met only at ff_hot: the
 line settles at 0.73 ns and en rises at 0.94 ns at ss_cold, which leaves the local evaluation
 1.3 ns of a 2.25 ns transition against its 1.4 ns budget plus sense.
@@ -275,6 +318,168 @@ header's current at ff_hot is about 2.6 times that at ss_cold, so with in-rush h
 ff_hot the rail needs 3.6 ns at ss_cold, which still ends before init is released. In power-down
 at ff_hot the controller draws 0.55 uA with the clock running, 0.44 uA of it through the header.
 
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow: the slow process at 1.08 V and 85 C, the fast and the fs process at 1.08 V and 85 C,
+the fast and the sf process at 1.32 V and -40 C, and every estimated wire load scaled by 1.3 against
+ff_hot and by 0.7 against ss_cold (the parameter wire). ``make crossings`` runs them and writes every
+figure to ``doc/crossings.rst``; the page there is from one such run on the circuits of commit
+ab22b35: ten benches at seven crossings, 68 runs (the power controller's deck has no wire load). No run
+failed, no block stopped working and no figure left the limits of its rows. The closest cases are
+below.
+
+============================================== ===================== ==================
+figure (bench)                                 worst crossing        value
+============================================== ===================== ==================
+T1st (t1st)                                    ss 85 C               0.822 ns
+T1st after a 10 us stop (rowstop)              ss_cold, wires x0.7   0.889 ns
+lowest missed ML1 (mlmargin)                   fs 1.08 V 85 C        0.874 VDD
+en after the slowest line (sl_en)              ff 1.32 V -40 C       0.087 ns
+local sense ahead of the foot's end (row_logic) ss 85 C              0.737 ns
+missed local line over its trip (row_logic)    ff 1.08 V 85 C        0.295 VDD
+DETFF setup (detff_setup)                      ss_cold, wires x0.7   102 ps
+VDDV good to init release (pwr_ctrl)           ss 85 C               0.127 ns
+============================================== ===================== ==================
+
+en's margin over the slowest line is smallest with fast devices at -40 C, where the fast corner's
+cold crossing leaves it at 0.087 ns. The margin from the gated rail's 0.95 VDD to the release of init
+(the third wake case of ``benches/unit/pwr_ctrl.sp``) is 0.127 ns with slow devices at 85 C and
+0.10 ns at ss_cold, so the slow process sets it at either temperature.
+
+Mismatch
+--------
+
+Besides ML1's margins (the rows ml_match_low and ml_miss_high, 20 samples at each corner on
+``benches/mlmargin.sp``), matching sets three margins of the blocks, each with a project row run with
+fixed-seed samples in CI at the corner where it is tightest:
+
+- en's replica against the slowest real line (``en_after_lines``, ``sl_en.margin_ns``: the least
+  time from the slowest of 16 real lines settled to en rising, over both edges; 4 samples at
+  ff_hot, where the crossing runs found it smallest);
+- the local evaluation against its window and keeper (``local_window``: the slowest matching chain's
+  sense before the foot turns off; ``local_match_slack``: the match output before its capture;
+  both 3 samples at ss_cold; ``local_share``: a missed local line during the next key's charge
+  sharing above its sense's trip point, 3 samples at ff_hot). The chains are four of the cell's
+  0.3 um match devices and their foot, against the 0.15/1.0 um keeper and the sense inverter;
+- the DETFF (``detff_setup``: the setup time of the first-segment flop, at most 150 ps of the
+  0.4 ns that the timing budget leaves it, 20 samples at ss_cold).
+
+In the clean-clone CI run of commit 3cf296f their worst samples were 0.083 ns (en_after_lines),
+0.539 ns (local_window), 1.797 ns (local_match_slack), 0.262 VDD (local_share) and 109.4 ps
+(detff_setup), all inside their limits. ``make mismatch`` runs the same rows with 200 samples and
+writes ``doc/mismatch_200.rst``. From its
+run on the circuits of commit ab22b35 (schematic):
+
+=================== ========= ============ ========= ========= ================== ========= ========
+row                 corner    limit        worst     mean      sigma              beyond    no value
+=================== ========= ============ ========= ========= ================== ========= ========
+en_after_lines      ff_hot    >= 0 ns      0.079 ns  0.088 ns  0.0034 ns          0 of 200  0
+local_window        ss_cold   >= 0 ns      0.492 ns  0.613 ns  0.044 ns           0 of 200  4
+local_match_slack   ss_cold   >= 0 ns      1.772 ns  1.809 ns  0.014 ns           0 of 200  4
+local_share         ff_hot    >= 0 VDD     0.235     0.273     0.015              0 of 200  0
+detff_setup         ss_cold   <= 150 ps    121.9 ps  97.9 ps   7.7 ps             0 of 200  0
+=================== ========= ============ ========= ========= ================== ========= ========
+
+No sample that gave a value is beyond its limit. en's margin is the thinnest in absolute terms:
+its worst sample keeps 0.079 ns, and its mean lies 26 sigma from zero. Four of the 200 samples at
+ss_cold (9, 52, 110 and 160) found no operating point in the row_logic deck (gmin and source
+stepping and the transient start all failed, with a singular matrix at a cell's pull-up), so the
+two ss_cold rows are recorded on 196 samples; sample 9, rerun with 50 gmin steps, 50 source steps
+or 1000 iterations, still failed. The page lists them, ``make mismatch`` fails on them, and they
+stand in ``signoff/pending``. The three ss_cold samples of CI converge.
+
+Clock stop and sleep
+--------------------
+
+A microcontroller stops this macro's clock whenever it gates its own clocks, without raising
+sleep. Three kinds of node hold state across an edge: the DETFF latches, ML1 of a matched word (low
+from t+1 to t+3 with its chain off once SL1 moves on) and a matched local line in t+2 (low with its
+precharge, keeper and foot all off). The DETFF latches now hold statically (see the DETFF above), so
+the macro may stop its clock for any time, high or low, while no search is in flight. The row deck
+``benches/rowstop.sp`` (one row with its search-line drivers, en_gen, ml_first, self_prech and
+lg_match) stops the clock for 10 us high and then 10 us low with the row idle, and then searches: a
+full match, a match that misses on bit 4 four transitions later, and a miss on bit 0. Its errors
+figure counts wrong samples of mlr1 and the match output over the ten transitions after each
+restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``signoff sim`` of rowstop, commit de38f9a)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - wrong captures after the stops
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - T1st after the high and the low stop (ns)
+     - 0.521 / 0.518
+     - 0.965 / 0.943
+     - 0.412 / 0.412
+     - 0.836 / 0.830
+     - 0.436 / 0.436
+   * - lowest missed ML1 after the stops (VDD)
+     - 0.985
+     - 0.989
+     - 0.979
+     - 0.994
+     - 0.950
+
+With a search in flight the low lines float, so the study deck ``benches/study/inflight_stop.sp``
+stops the clock in t+2 of a hit (high for a hit in a high half, low for one in a low half) with SL1
+idle, which is the worst case, and times how long each line takes to reach its sense's trip point.
+Run it with ``make inflight``.
+
+============ ============================ ===============================
+corner       ML1 trips (clock high / low)  local match lost (high / low)
+============ ============================ ===============================
+ff_hot       1.84 / 1.84 us               2.53 / 2.53 us
+tt           187.0 / 187.1 us             185.2 / 185.8 us
+fs_hot       no trip in 1 ms              no trip in 1 ms
+============ ============================ ===============================
+
+ML1 gives way first. Its sense then reads a miss, so mlr1 stays 0, the word is never precharged and
+its next search can come out wrong as well. A hold device on each line (an NMOS gated by the line's
+own sense, four a word) was tried on copies of the cells: it keeps every line below 0.1 mV through a
+10 us stop at ff_hot, but slows the precharge of ML1 and of the local lines by 60 to 90 ps at
+ss_cold and puts 16 ratioed devices into the drawn array. The macro keeps its lines dynamic instead,
+and the README limits a clock stop with a search in flight to 1 us. A search is in flight from its
+acceptance until its strobe, at most three edges later when no slow key waits behind it.
+
+Sleep is the other way the clock stops. Power-down is set only while clk is low and once the
+controller has raised idle. The controller test sweeps twenty drains and finds the longest to be 12
+cycles from the rise of sleep to idle, with a full queue of four keys of one nibble and a write
+accepted at the edge where sleep is first seen. The README therefore asks for 12 cycles after sleep
+rises before the clock stops, and for the clock to stop low. The drain deck ``benches/drain.sp``
+runs this on transistors: three keys of one nibble, a fourth with a write to word 12 at the same
+edge, sleep raised at once, the clock stopped low for 22.5 ns once power-down is set, a wake after a
+rising edge, searches of the written word and of words that slept, and a sleep request withdrawn
+with two searches in flight.
+
+======================= ============== ========== ======================== ================
+run                     searches right errors     supply current asleep     analysis time
+======================= ============== ========== ======================== ================
+tt, signoff sim         10 of 10       0          0.305 uA, clock stopped  768 s
+ss_cold, signoff sim    10 of 10       0          0.222 uA, clock stopped  754 s
+ss_cold, CI of 3cf296f  10 of 10       0          not a row there          792 s
+ff_hot, CI of 3cf296f   10 of 10       0          1.49 uA, clock stopped   865 s
+======================= ============== ========== ======================== ================
+
+The two ``signoff sim`` runs were made while the drain deck of commit fe90c19 was written, on the
+same cells as the CI runs. ff_hot is the specification's sleep-current corner, so the row
+drain_sleep_current is judged there: 1.49 uA against 2 uA, above the 1.24 uA of the sleep deck,
+whose stored words differ. That scenario drains in 8 cycles. The wake deck now releases sleep
+100 ps after a rising edge, 100 ps after a falling edge and 100 ps before a rising edge, with 16
+searches, one for each stored word. In the CI run of commit 3cf296f all 16 came right at every
+corner and the first answer came 3.61 to 3.73 cycles after the release.
+
 Design failures
 ---------------
 
@@ -284,6 +489,15 @@ DETFF clock-to-output too slow
    Clock-to-output was 0.24 to 0.34 ns at tt because the row's second clock inverter gave an 85 ps
    slope into four flops. The leaf inverters were widened (0.8/0.4 um and 1.2/0.6 um), which gives
    0.18 to 0.29 ns. A wider output-select PMOS gained under 20 ps for 1 fJ and was not kept.
+
+Flip-flops that lost their state with the clock stopped
+   The first DETFF left each closed latch node floating for up to one transition. A microcontroller
+   stops this macro's clock whenever it gates its own clocks, and at ff_hot ml_first's flop holding a
+   1 with clk stopped high and d low fell below 0.55 VDD 1.09 us into the stop, which would have
+   sent a spurious match and strobe. On the clock-stop rows of ``benches/unit/detff.sp`` (10 us high,
+   then 10 us low) the first-cut flop ended both stops at ff_hot with its held 1 at 19 uV
+   (stop_hold_frac 1.4e-5). Each latch now has a keeper inverter and a clocked feedback stack, and
+   the same deck gives 0.9998 at every corner.
 
 Charge sharing on a missed local line
    A local line that missed fell to 0.71 VDD when the next key turned its chain on with the foot off,
@@ -449,27 +663,32 @@ A deck with no output line
 CPU time
 --------
 
-ngspice's analysis time of each bench at tt (sleep: ff_hot, its only corner), from the clean-clone
-CI run of commit c0ed36b, in which up to eight runs shared the eight cores, one thread each:
+ngspice's analysis time of each bench, from the clean-clone CI run of commit 3cf296f, in which up to
+eight runs shared the eight cores, one thread each. A bench with samples gives its mean and its
+longest sample. Benches added or changed since the first cut are marked with a star.
 
-========================== ============= =============== ================
-bench                      simulated     analysis time   runs in CI
-========================== ============= =============== ================
-search, 5 ns clock         125 ns        2925 s          5 corners
-search, 4 ns clock         100 ns        2542 s          tt (rate500)
-hazard                     140 ns        2855 s          5 corners
-wake                       135 ns        2724 s          5 corners
-power (rerun, see below)   160 ns        2927 s          tt
-sleep                      50 ns         758 s           ff_hot
-t1st                       15.2 ns       82 s            5 corners
-mlmargin                   10.2 ns       65 s a sample   20 samples x 5
-========================== ============= =============== ================
+============================ ============= ===================== =========================
+bench                        simulated     analysis time         runs in CI
+============================ ============= ===================== =========================
+search, 5 ns clock (*)       125 ns        1274 to 1359 s        5 corners, 45 % duty
+search, 4 ns clock           100 ns        937 s                 tt (rate500)
+hazard (*)                   140 ns        936 to 1044 s         5 corners, 55 % duty
+wake (*)                     145 ns        1029 to 1112 s        5 corners
+power                        160 ns        1273 s                tt
+sleep                        50 ns         358 s                 ff_hot
+drain (*)                    130 ns        792 / 865 s           ss_cold, ff_hot
+t1st (*)                     35.5 ns       52 to 58 s            5 corners
+mlmargin (*)                 15.55 ns      37 s, at most 52 s    20 samples x 5 corners
+rowstop (*)                  20.05 us      145 to 167 s          5 corners
+detff (*)                    20.07 us      64 to 70 s            5 corners
+detff_setup (*)              77 ns         14 s, at most 16 s    20 samples at ss_cold
+sl_en                        9 ns          60 s, at most 61 s    4 samples at ff_hot
+row_logic                    28.4 ns       80 s, at most 90 s    3 samples at ss_cold, 3 at ff_hot
+============================ ============= ===================== =========================
 
-The whole-macro runs took 41 to 50 minutes each, about twice the 25 minutes of the first
-estimate, and that CI run took 137 minutes in all (other simulations shared the machine for its
-first 35 minutes): over the 30-minute aim and over the 120-minute limit, and far beyond both on 2
-cores. The power run was stopped at its 60-minute time-out; rerun alone with ``signoff sim``
-(while up to five hazard runs of the CI still shared the machine) it took 49 minutes and gave
-0.778 mW. The whole-macro benches now have 90 minutes. DR10 stays open: the whole-macro decks
-must get much faster (fewer simulated nanoseconds, or a lighter co-simulation) before CI can meet
-its aim.
+The clock-stop decks bound their step to 2 ns (detff) and 10 ns (rowstop), so a 10 us stop needs at
+least 5,000 and 1,000 time points. That CI run took 3522 s (59 minutes) in all, 3515 s of it in the
+spec check, and its runs took 27,271 s of analysis time together. The twenty whole-macro runs (6 to
+23 minutes each) set the wall time. CI meets the 100-minute bound on 8 cores but not the 30-minute
+aim, and on 2 cores the same runs would need about 3.8 hours, beyond the 120-minute limit. DR10
+stays open.

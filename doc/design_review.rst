@@ -46,8 +46,9 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - breaks wake_cycles
      - ready follows the release of init; with an empty issue history a key is loaded straight into
        the launch register at its acceptance edge
-     - wake, released 100 ps after and 100 ps before a rising edge; releases at a falling edge
-       and 45 % and 55 % duty *not covered yet*
+     - wake, released 100 ps after a rising edge, 100 ps after a falling edge and 100 ps before a
+       rising edge; the wake runs are at 50 % duty, so 45 % and 55 % duty on wake-up are *not
+       covered yet*
    * - DR5
      - A clock gate or flip-flop clocked at 200 MHz in sleep takes 3 to 4 uA alone.
      - breaks sleep_current
@@ -80,8 +81,9 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - About 13 whole-circuit runs of 6,000 transistors may exceed the CI time and signoff's run limit.
      - erodes the CI time aim
      - short decks, minutes set per bench, CPU time recorded
-     - CPU times in the design notes; the last CI run took 137 minutes on 8 cores, over the
-       120-minute limit, and its power run hit its time-out: *still open*
+     - CPU times in the design notes; the clean-clone CI run of commit 3cf296f took 59 minutes on
+       8 cores (27,271 s of analysis in all), inside the 100-minute bound but over the 30-minute
+       aim, and about 3.8 hours on 2 cores: *still open*
    * - DR11
      - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
      - breaks power
@@ -125,7 +127,8 @@ transistors, in a whole-macro bench.
      - power-down is a latched state set by sleep and idle together; init runs only on leaving that
        state, and a sleep request withdrawn before it simply lets the controller resume
      - controller test (sleep released before idle); ``tests/macro`` drain scenario (releases at
-       three points of a drain); whole-macro run *not covered yet*
+       three points of a drain); drain at ss_cold and ff_hot (a sleep request withdrawn with two
+       searches in flight)
    * - R4
      - A search and a write to its word accepted at the same edge had no defined order, so the word
        could match neither its old nor its new contents.
@@ -134,3 +137,78 @@ transistors, in a whole-macro bench.
        write waits until that search has left the word pipelines
      - controller test (search and write at one edge); hazard (0xABC5 searched as word 5 is
        written to 0xABC6, then 0xABC6 searched)
+
+A review of the plan for the drawn core, the model and the logic, and a review of the first cut as
+built, found the cases below. Each was worked by reading and arithmetic, then run where a bench
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV1
+     - A self-precharge fed from ff1 moves no figure of the model, because the controller's rule
+       sets every issue time, so no circuit fault would move a model figure.
+     - the fault that must move a model figure is unmet
+     - the circuit fault slows the precharge past a transition, so Eq. 2 gives m = 4
+     - model bench and its fault *not built yet*
+   * - RV2
+     - Under a layout fault only nets labelled in the top cell can be probed, so row decks that set
+       the word by .ic inside the cells and time an inner ML1 give void runs.
+     - the layout fault is never shown
+     - the row decks write their word through the bit lines and the word line; cam_row labels ML1
+     - *not covered yet* (the array is not drawn)
+   * - RV3
+     - Extracted mismatch samples and seventeen whole-macro runs could take CI past its limit.
+     - a time-out fails CI
+     - time the extracted runs first, keep scenarios short, split a deck that finishes last
+     - CPU time of every bench in the design notes; extracted runs *not covered yet*
+   * - RV4
+     - Power-down is set only while clk is low and after idle, which takes up to 12 cycles behind a
+       full queue of slow keys and a pending write. A host that stops the clock earlier, or stops it
+       high, never reaches power-down and the awake core leaks past 2 uA.
+     - breaks sleep_current in ordinary use
+     - the README states that 12 clock cycles must follow the rise of sleep and that the clock then
+       stops low
+     - controller test (worst drain, 12 cycles); drain bench at ss_cold and ff_hot (four slow keys
+       and a write ahead of sleep, clock stopped low while asleep, rows drain_correct,
+       drain_errors and drain_sleep_current)
+   * - RV5
+     - A closed DETFF latch node and the low ML1 and local lines of a search in flight are dynamic.
+       With the clock stopped, a held 1 fell below 0.55 VDD in 1.09 us at ff_hot.
+     - breaks the exact-answer requirement whenever the clock stops
+     - every DETFF latch has a clocked keeper, so idle stops of any length are safe; with a search in
+       flight the README limits a stop to 1 us, because ML1 of a matched word trips its sense after
+       1.84 us at ff_hot (no trip in 1 ms at fs_hot, 187 us at tt)
+     - DETFF deck, 10 us stops in each phase, every corner (row detff_stop_hold); rowstop, 10 us stops
+       with the row idle and then searches, every corner (row rowstop_errors); in-flight study deck
+       at ff_hot, fs_hot and tt (design notes)
+   * - C1
+     - Every whole-macro deck ran at 50 % duty, so the 2.25 ns transition of the budget never occurred.
+     - hides a search failure at the duty limits
+     - search runs at 45 % duty and hazard at 55 %
+     - search and hazard, every corner; row_logic's local-evaluation rows at 45 % duty under mismatch
+   * - C2
+     - en's replica lines carry a schematic wire estimate while the real lines will carry their
+       extracted wire, which can reopen the local window.
+     - breaks search_correct after extraction
+     - the replica columns are drawn as the array's edge columns
+     - *not covered yet* (the array is not drawn); sl_en row en_after_lines on the schematic
+   * - C3
+     - The row decks drove pre_n from a kit NAND2 and a timed source, not from self_prech.
+     - T1st and the reuse case judged on a stand-in
+     - t1st and mlmargin include one row fixture in which self_prech drives pre_n from the word's own
+       flip-flops
+     - t1st (reuse right after the word's own precharge), mlmargin
+   * - C4
+     - Sleep released just after a falling edge, and a drain with sleep withdrawn early, ran only at
+       the logic level.
+     - wake_cycles and the exact-answer requirement unproven on transistors
+     - both added to the transistor runs
+     - wake (release 100 ps after a falling edge), drain (a sleep request withdrawn with two searches
+       in flight)

@@ -15,7 +15,10 @@ has a power-down mode that keeps the stored words.
 
 All figures below are from the schematic (every block on transistors, estimated wire loads on the
 long lines; the array is not drawn yet) with the controller acting through d_cosim. They come from
-the clean-clone CI run of commit cfa29bf (`signoff run signoff/lamsearch.toml`, ended SIGNOFF OPEN).
+the clean-clone CI run of commit 3cf296f (`signoff run signoff/lamsearch.toml`, ended SIGNOFF OPEN,
+25 of 33 rows met and the 8 rows of the unbuilt model, controller bench and controller flow open).
+The search bench runs at 45 % clock duty and the hazard bench at 55 %, so the short 2.25 ns
+transition occurs in both. Rows marked "project" are the project's own, on block and row decks.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -24,34 +27,46 @@ the clean-clone CI run of commit cfa29bf (`signoff run signoff/lamsearch.toml`, 
 | search_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | search_rate (Msearch/s) | 400 or more | 400.00 | 400.00 | 400.00 | 400.00 | 400.00 |
 | search_slow (keys) | 4 | 4 | 4 | 4 | 4 | 4 |
-| t1st (ns) | 1.2 at most | 0.509 | 0.949 | 0.408 | 0.823 | 0.430 |
-| ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 7.5e-6 | 2.0e-4 | 4.6e-5 | 9.5e-6 | 3.1e-6 |
-| ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.898 | 0.925 | 0.872 | 0.940 | 0.816 |
-| power (mW, controller excluded) | 1.0 at most | 0.778 | | | | |
-| wake_cycles | 4 at most | 3.644 | 3.718 | 3.606 | 3.672 | 3.634 |
+| t1st (ns) | 1.2 at most | 0.512 | 0.925 | 0.411 | 0.818 | 0.433 |
+| ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 6.6e-6 | 2.7e-4 | 3.9e-5 | 8.1e-6 | 4.1e-6 |
+| ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.900 | 0.929 | 0.868 | 0.943 | 0.817 |
+| power (mW, controller excluded) | 1.0 at most | 0.801 | | | | |
+| wake_cycles | 4 at most | 3.650 | 3.730 | 3.610 | 3.672 | 3.643 |
 | wake_correct (of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
 | wake_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| sleep_current (uA) | 2 at most | | | 1.26 | | |
-| hazard_errors (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| hazard_correct (own row, of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
+| sleep_current (uA) | 2 at most | | | 1.24 | | |
 | rate500_correct, stretch (of 16, 4 ns clock) | 16 | 16 | | | | |
 | rate500, stretch (Msearch/s) | 500 or more | 500.00 | | | | |
+| hazard_errors (project) | 0 | 0 | 0 | 0 | 0 | 0 |
+| hazard_correct (project, of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
+| drain_correct (project, of 10) | 10 | | 10 | 10 | | |
+| drain_errors (project) | 0 | | 0 | 0 | | |
+| drain_sleep_current (project, uA, clock stopped low) | 2 at most | | | 1.49 | | |
+| rowstop_errors (project, after 10 us stops) | 0 | 0 | 0 | 0 | 0 | 0 |
+| detff_stop_hold (project, VDD) | 0.9 or more | 0.9998 | 0.9997 | 0.9998 | 0.9997 | 0.9998 |
+| detff_setup (project, ps, worst of 20 samples) | 150 at most | | 109.4 | | | |
+| en_after_lines (project, ns, worst of 4 samples) | 0 or more | | | 0.083 | | |
+| local_window (project, ns, worst of 3 samples) | 0 or more | | 0.539 | | | |
+| local_match_slack (project, ns, worst of 3 samples) | 0 or more | | 1.797 | | | |
+| local_share (project, VDD, worst of 3 samples) | 0 or more | | | 0.262 | | |
 | model_t1st, model_eq1, model_speedup | | model not built | | | | |
 | ctrl_checked, ctrl_failures, ctrl_reset_x | | controller bench not built | | | | |
 | ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | controller flow not built | | | | |
 
-Status: every figure is inside its limit, with no run voided, and the CI run took 60 minutes.
-The drawn array, the real-number model, the controller's self-checking bench and flow, and the
-planted faults are not built; they and their rows stand in `signoff/pending`.
+Status: every figure is inside its limit, with no run voided, and the CI run took 59 minutes on
+8 cores. The drawn array, the real-number model, the controller's self-checking bench and flow, and
+the planted faults are not built; they and their rows stand in `signoff/pending`, with one recorded
+miss of a run outside CI: in `make mismatch`, 4 of 200 row_logic samples at ss_cold found no
+operating point.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VDDV inside is the header's gated rail |
-| clk | in | 200 MHz, both edges used, duty 45 to 55 % |
+| clk | in | 200 MHz, both edges used, duty 45 to 55 %; may stop high or low (see below) |
 | rst | in | asynchronous, active high, at least 1.5 ns, released at a clock edge; empties the queue and the word pipelines and keeps the stored words |
-| sleep | in | 1 requests power-down: the macro drains, isolates its outputs, blocks clk and turns the header off |
+| sleep | in | 1 requests power-down: the macro drains, isolates its outputs, blocks clk and turns the header off; the clock must run for 12 cycles after sleep rises |
 | sreq, key[15:0] | in | search request and key, sampled at every clock edge; bits 3:0 are the first segment |
 | we, waddr[3:0], wdata[15:0] | in | write request, sampled at rising edges; a write replaces a whole word |
 | match[15:0] | out | match vector, one bit a word |
@@ -64,6 +79,14 @@ we and ready are both 1. Results leave in order, each with mvalid high for one t
 clock cycle), and are answered at the edge that ends the second transition after the key was shown
 to the array. A request made while ready is 0 is refused: it gets no strobe and changes nothing. A
 search accepted at the same edge as a write is answered from the old contents.
+
+The clock can be stopped, high or low and for any time, while no search is in flight, because every
+flip-flop holds its state statically. A search is in flight from the edge that accepts it until its
+strobe. A stop with a search in flight must end within 1 us: the matched word's first-segment match
+line floats low during it and reaches its sense's trip point after 1.84 us at ff_hot. Power-down is
+entered only while clk is low, once the macro has drained. After sleep rises, keep the clock running
+for 12 cycles, which covers the longest drain (four queued slow keys and a pending write), and then
+stop it low if it is to stop. A clock stopped high, or stopped earlier, leaves the macro awake.
 
 ## Running it
 
@@ -78,12 +101,21 @@ make          # controller and bench models for d_cosim, generated netlists chec
 make test     # controller and scoreboard tests, then signoff run on every configuration
 ```
 
-`make test` took 60 minutes on 8 cores in the last CI run, most of it in the seventeen
-whole-macro transistor runs of 17 to 23 minutes each.
+`make test` took 59 minutes on 8 cores in the last CI run, most of it in the twenty whole-macro
+transistor runs of 6 to 23 minutes each; on 2 cores it would take about 3.8 hours.
 While you design, run one bench at one corner:
 
 ```
 signoff sim signoff/lamsearch.toml search --corner tt
+```
+
+Three longer runs stay out of CI. The first two write doc/crossings.rst and doc/mismatch_200.rst, and
+the design notes table all three:
+
+```
+make crossings   # each block's shortest bench at the crossings of the supply and temperature ranges
+make mismatch    # 200 fixed-seed mismatch samples of the block margins
+make inflight    # the clock stopped with a search in flight
 ```
 
 ## Layout of the repository
@@ -97,5 +129,5 @@ signoff sim signoff/lamsearch.toml search --corner tt
 | tests/ctrl/, tests/bench/ | Icarus tests of the controller and of the scoreboard |
 | tests/macro/ | the controller with a behavioural core in the whole-macro scenarios, at the logic level |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the review table and the block diagram |
+| doc/ | design notes, the review table, the block diagram, and the crossing and mismatch pages (generated by tools/crossings.py and tools/mismatch_record.py) |
 | tools/ | generators for netlists and scenarios |
