@@ -72,6 +72,11 @@ def read_values(folder):
     return values
 
 
+def sample_log(folder, bench, corner, sample):
+    """The ngspice log of one sample, where signoff sim leaves it."""
+    return Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+
+
 def read_logged(folder, bench, row, samples, values):
     """A row's values from each sample's ngspice log (its 'NAME = VALUE' line), for a row that signoff sim
     left out of values.csv because some sample gave no value. Returns the values added."""
@@ -82,7 +87,7 @@ def read_logged(folder, bench, row, samples, values):
     added = {}
     for corner in row["corners"]:
         for sample in range(1, samples + 1):
-            log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+            log = sample_log(folder, bench, corner, sample)
             found = line.findall(log.read_text(errors="replace")) if log.is_file() else []
             if not found:
                 continue
@@ -98,7 +103,7 @@ def read_logged(folder, bench, row, samples, values):
 
 def read_cpu(folder, bench, corner, sample):
     """ngspice's analysis time of one sample, from its run.log."""
-    log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+    log = sample_log(folder, bench, corner, sample)
     if not log.is_file():
         raise RecordError(f"no {log}")
     times = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"), re.M)
@@ -109,7 +114,7 @@ def read_cpu(folder, bench, corner, sample):
 
 def read_reason(folder, bench, corner, sample):
     """ngspice's first error line of a sample that gave no value, or why there is none."""
-    log = Path(folder) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
+    log = sample_log(folder, bench, corner, sample)
     if not log.is_file():
         return "no run.log"
     for line in log.read_text(errors="replace").splitlines():
