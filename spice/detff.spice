@@ -20,11 +20,11 @@ xpca a rstb VDD VDD sg13_lv_pmos w=0.15u l=0.3u     $ clear, long so it barely l
 * be left floating. The keeper inverter follows a while the latch is open, so closing it
 * starts no fight; its pull-down shares xna1, so the clear wins.
 xpai an a VDD VDD sg13_lv_pmos w=0.15u l=0.13u      $ minimum, loads a by two small gates
-xnai an a VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xnai an a VSS VSS sg13_lv_nmos w=0.15u l=0.13u      $ minimum, as xpai
 xpak1 pka an VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum stacks, only leakage to hold against
-xpak2 a ckb pka VDD sg13_lv_pmos w=0.15u l=0.13u
-xnak2 a ck nka VSS sg13_lv_nmos w=0.15u l=0.13u
-xnak1 nka an na1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xpak2 a ckb pka VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum, off while a is open, little clock load
+xnak2 a ck nka VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, as xpak2
+xnak1 nka an na1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum, through xna1 so the clear wins
 
 * latch b, transparent while ck is high
 xpb1 pb d VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ as latch a
@@ -36,11 +36,11 @@ xpcb b rstb VDD VDD sg13_lv_pmos w=0.15u l=0.3u     $ as latch a
 
 * hold latch b while ck is low
 xpbi bn b VDD VDD sg13_lv_pmos w=0.15u l=0.13u      $ as latch a
-xnbi bn b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xnbi bn b VSS VSS sg13_lv_nmos w=0.15u l=0.13u      $ as latch a
 xpbk1 pkb bn VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ as latch a
-xpbk2 b ck pkb VDD sg13_lv_pmos w=0.15u l=0.13u
-xnbk2 b ckb nkb VSS sg13_lv_nmos w=0.15u l=0.13u
-xnbk1 nkb bn nb1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xpbk2 b ck pkb VDD sg13_lv_pmos w=0.15u l=0.13u    $ as latch a
+xnbk2 b ckb nkb VSS sg13_lv_nmos w=0.15u l=0.13u   $ as latch a
+xnbk1 nkb bn nb1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ as latch a
 
 * drive q from the closed latch
 xpma1 pma a VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ stacked pair drives q, a few gates and short wire
