@@ -5,10 +5,26 @@ BENCH_VVP := $(foreach s,$(SCENARIOS),build/$(s)/macro_bench.vvp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test check-generated test-ctrl test-bench test-macro test-tools signoff pending clean crossings inflight
+.PHONY: all layout layout-png test check-generated test-ctrl test-bench test-macro test-tools signoff pending clean crossings inflight
 
-all: $(BENCH_VVP) check-generated
+all: $(BENCH_VVP) check-generated layout
+
+# Drawn core, and the column load that the row benches take from its extraction
+layout: build/layout/cam_array.gds build/col_load.inc
+
+build/layout/cam_array.gds: layout/cam_array.py
+	$(KLAYOUT_PYTHON) layout/cam_array.py --out $@
+
+# Pictures of the drawn cell and array for doc/
+layout-png: build/layout/cam_array.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< cam_cell --out doc/cam_cell.png --width 420 --height 570
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< cam_array --out doc/cam_array.png --width 700 --height 640
+
+build/col_load.inc: build/layout/cam_array.gds tools/col_load.py signoff/cam_array.toml
+	signoff extract signoff/cam_array.toml cam_row cam_array
+	python3 tools/col_load.py build/extracted/cam_array.spice build/extracted/cam_row.spice --out $@
 
 # Stimulus, scoreboard and controller for d_cosim, one build a scenario
 build/%/scenario.svh build/%/preset.ic: tests/cases/%.txt tools/scenario.py

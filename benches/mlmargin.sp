@@ -7,6 +7,13 @@ vclk clk_src 0 pulse({vdd} 0 0.45n 50p 50p 2.7n 5n)
 * init released at the first edge
 vinit init_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
+* write the word, closed by the first clock fall, bit lines released at the next rise
+* The word line is already open at the operating point, so the cells and the chain nodes start
+* settled, as long after a write. Opened later, it would find the cells metastable and the chain
+* nodes partly discharged.
+vwle wle_src 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
+vwen wen_src 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0)
+
 * The word matches in the high half at 3.2 ns and is precharged by its own self_prech in the
 * low half at 10.5 ns with bit 3 flipped on the lines, which leaves the chain below bit 3 at
 * ground. In the high half at 13.2 ns it misses on bit 0 only.
@@ -21,35 +28,36 @@ vdb2 db2_src 0 {vdd}
 vdb3 db3_src 0 {vdd}
 vvb vb_src 0 pwl(0 0 4.3n 0 4.35n {vdd})
 
-* second segment idle: lines low, local lines high, feet off
-vtsl4 sl4 0 0
-vtsl5 sl5 0 0
-vtsl6 sl6 0 0
-vtsl7 sl7 0 0
-vtsl8 sl8 0 0
-vtsl9 sl9 0 0
-vtsl10 sl10 0 0
-vtsl11 sl11 0 0
-vtsl12 sl12 0 0
-vtsl13 sl13 0 0
-vtsl14 sl14 0 0
-vtsl15 sl15 0 0
-vtslb4 slb4 0 0
-vtslb5 slb5 0 0
-vtslb6 slb6 0 0
-vtslb7 slb7 0 0
-vtslb8 slb8 0 0
-vtslb9 slb9 0 0
-vtslb10 slb10 0 0
-vtslb11 slb11 0 0
-vtslb12 slb12 0 0
-vtslb13 slb13 0 0
-vtslb14 slb14 0 0
-vtslb15 slb15 0 0
-vtlml0 lml0 vdd 0
-vtlml1 lml1 vdd 0
-vtlml2 lml2 vdd 0
-vtwin win 0 0
+* second segment idle: lines low, local lines high, feet off, each tied through 100 ohm
+* Ideal 0 V sources here, across the extracted row's line capacitances, slowed ngspice ten times.
+rtsl4 sl4 0 100
+rtsl5 sl5 0 100
+rtsl6 sl6 0 100
+rtsl7 sl7 0 100
+rtsl8 sl8 0 100
+rtsl9 sl9 0 100
+rtsl10 sl10 0 100
+rtsl11 sl11 0 100
+rtsl12 sl12 0 100
+rtsl13 sl13 0 100
+rtsl14 sl14 0 100
+rtsl15 sl15 0 100
+rtslb4 slb4 0 100
+rtslb5 slb5 0 100
+rtslb6 slb6 0 100
+rtslb7 slb7 0 100
+rtslb8 slb8 0 100
+rtslb9 slb9 0 100
+rtslb10 slb10 0 100
+rtslb11 slb11 0 100
+rtslb12 slb12 0 100
+rtslb13 slb13 0 100
+rtslb14 slb14 0 100
+rtslb15 slb15 0 100
+rtlml0 lml0 vdd 100
+rtlml1 lml1 vdd 100
+rtlml2 lml2 vdd 100
+rtwin win 0 100
 
 * loads of the blocks left out: select gates of 12 second-segment drivers and the issue
 * driver, 3.2 fF a driver on each select clock, and lg_match's local precharge gates

@@ -318,6 +318,68 @@ header's current at ff_hot is about 2.6 times that at ss_cold, so with in-rush h
 ff_hot the rail needs 3.6 ns at ss_cold, which still ends before init is released. In power-down
 at ff_hot the controller draws 0.55 uA with the clock running, 0.44 uA of it through the header.
 
+Drawn core
+----------
+
+``layout/cam_array.py`` draws the cell, the row and the array with klayout.db into
+``build/layout/cam_array.gds`` (``make layout``). It places its own shapes on the kit's layers and
+nothing else. The rules come from the SG13G2 Layout Rules and the kit's KLayout DRC deck.
+
+.. image:: cam_cell.png
+   :width: 30%
+
+.. image:: cam_array.png
+   :width: 60%
+
+The cell is 2.90 um wide and 3.94 um tall. From the bottom edge up it holds the word line on
+Metal1 with the two access gates' contacts, the storage NMOS and access devices on one diffusion,
+the pull-ups and then the compare PMOS in the n-well, and the match device at the top, whose source
+and drain meet the neighbouring cells' on a Metal1 chain. Each cell's cross-coupling contacts sit
+between the gate lines, one pair in each gap, so the two storage nodes never cross on Metal1.
+bl, sl, slb and blb run on Metal2 over every cell, and the VSS and VDD rails on Metal3.
+
+The row starts with ML1's periphery (precharge, keeper, sense inverter and the two-finger hold
+capacitor on a Metal2 bus), followed by the four segments of four cells. Bits 3 to 0 run away from
+the periphery, so ML1 is the chain's first node and its ground end meets a substrate tie. A tie gap
+after the first segment drops lml0 to its line, and a foot gap after each other segment holds that
+chain's 0.7 um foot beside its ground-end cell, the next segment's local-line drop, well and
+substrate ties, and a Metal2 strap that joins the row's VSS rails. The row is 61.72 um wide. Rows
+are mirrored in pairs, sharing the VSS rail at the top edge. The array adds one replica cell at
+each end of every row, separated by 0.9 um: the left column is rsl and the right one rslb, their
+word lines and bit lines tied so that every replica cell holds its pass device on, as en_gen
+expects. The array is 69.3 by 63.0 um (4391 um2).
+
+The local lines float high through a miss, so each runs beside supply shapes only: lml0 and lml1 on
+Metal3 between the VDD rail, a VSS shield and the VSS rail, lml2 on Metal4 over the shield, and win
+on Metal4 over the VSS rail with a VDD line on Metal4 between win and lml2. The extraction of the
+drawn row gives (``signoff extract signoff/cam_array.toml cam_row cam_array``):
+
+====================== ================== ================================
+net                    wire (fF)          estimate in the schematics (fF)
+====================== ================== ================================
+ML1                    2.44               2.4
+lml0 / lml1 / lml2     9.0 / 12.4 / 6.0   4.8 / 7.2 / 9.6
+win                    9.8                9.6
+word line              13.3               9.6
+sl0 over 16 rows       17.7               6.4
+rsl, rslb (replica)    17.1, 17.6         6.4
+====================== ================== ================================
+
+Every local line now couples less than 0.2 fF to any other signal. The search lines carry almost
+three times the estimated wire, and the replica columns track them within 4 %, which is what keeps
+en behind the slowest line (row en_after_lines).
+
+Every bench that holds cam_row or cam_array simulates the extracted netlist that signoff makes
+from this layout. The row benches (t1st, mlmargin, rowstop, row_logic) write their word through the
+bit lines and the word line with the project's drivers and take the other fifteen rows' column load
+from ``build/col_load.inc``, which ``tools/col_load.py`` writes from the extracted array: each line
+gets the array's capacitance on it less one row's, and one of its devices in another row repeated
+15 times and switched off; rsl and rslb get their whole replica column. signoff/cam_array.toml
+checks DRC, LVS and the extraction of cam_row and cam_array, and holds one row on the array alone,
+t1st_array (``benches/t1st_array.sp``): every word is written to the same value through the bit
+lines, a near miss with the precharge on charges the chain nodes, and the full match then rises on
+all sixteen rows, so every cell loads the rising lines.
+
 Crossings
 ---------
 
@@ -659,6 +721,43 @@ Two Icarus simulations in one ngspice run
 A deck with no output line
    ngspice in batch mode refuses a deck that has no ``.meas``, ``.print`` or ``.plot`` line, even when
    the co-simulation prints the figures. Each whole-macro deck measures the lowest gated rail.
+
+ML1 shorted to the sense output in the first drawing
+   LVS of the first row found ml1s on the nets of ML1. The sense inverter's gate contact and its
+   via to the ML1 bus sat on the gate line, and the via's Metal1 pad overlapped the output's Metal1
+   column 0.26 um to its left; DRC saw one shape. The gate now jogs 0.30 um to the right on poly
+   before its contact.
+
+Local lines coupled to each other and to win
+   In the first drawing lml0, lml1, lml2 and win ran side by side on Metal3. lml0 coupled 4.1 fF to
+   lml1 and 4.1 fF to win out of 9 fF, and lml1 6.8 fF to lml2. On the extracted row a missed
+   lml0 fell to 0.49 VDD while its neighbours moved (row_logic at tt, share_margin -0.021 VDD). The
+   lines now run beside supply shapes only (see the drawn core above), and the same deck gives a
+   lowest missed line of 0.81 VDD and a share margin of 0.30 VDD at tt.
+
+Stored words preset on nodes that the extraction renamed
+   The whole-macro decks preset their twelve words by .ic on the cells' storage nodes, named as in
+   the schematic (xcore.xarray.xr0.xb0.d). The extracted array is flat, so ngspice found no such
+   node and ignored the preset, and signoff voided every run on its warning. ``tools/scenario.py``
+   now writes the extracted names (xcore.xarray.xr0_xb0_d).
+
+Ideal 0 V ties across extracted capacitance
+   The t1st and mlmargin decks tied the second segment's lines and the local lines with 0 V sources.
+   Across the extracted row's capacitances the operating point needed source stepping and the
+   transient took 587 s and 382 s at tt instead of 48 s and 21 s. The lines are now tied through
+   100 ohm, with the same figures.
+
+A faulted run that gave no value
+   A planted fault must make its row fail with a value, because a run that gives none is no catch.
+   With local keepers as strong as their precharge devices the local senses never rose, mraw never
+   rose and row_logic's match time found nothing; with ML1 drawn with a detour, ML1 at ss_cold did
+   not reach 0.1 VDD in the last search of the t1st deck. Each deck now measures its crossing on a
+   probe that follows the signal and falls or rises by itself at the end of the search part (25 ns
+   for mraw, 35.35 ns for ML1), so a signal that never arrives reads as arriving late.
+
+The array's operating point at ss_cold
+   t1st_array's operating point failed at ss_cold on compare nodes that only leakage holds while
+   their search lines idle. The deck now has the 1 TOhm shunt that the row decks use.
 
 CPU time
 --------

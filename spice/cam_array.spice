@@ -1,5 +1,5 @@
 * 16 x 16 CAM array
-.subckt cam_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n0 pre_n1 pre_n2 pre_n3 pre_n4 pre_n5 pre_n6 pre_n7 pre_n8 pre_n9 pre_n10 pre_n11 pre_n12 pre_n13 pre_n14 pre_n15 ml1s0 ml1s1 ml1s2 ml1s3 ml1s4 ml1s5 ml1s6 ml1s7 ml1s8 ml1s9 ml1s10 ml1s11 ml1s12 ml1s13 ml1s14 ml1s15 lml0_0 lml0_1 lml0_2 lml1_0 lml1_1 lml1_2 lml2_0 lml2_1 lml2_2 lml3_0 lml3_1 lml3_2 lml4_0 lml4_1 lml4_2 lml5_0 lml5_1 lml5_2 lml6_0 lml6_1 lml6_2 lml7_0 lml7_1 lml7_2 lml8_0 lml8_1 lml8_2 lml9_0 lml9_1 lml9_2 lml10_0 lml10_1 lml10_2 lml11_0 lml11_1 lml11_2 lml12_0 lml12_1 lml12_2 lml13_0 lml13_1 lml13_2 lml14_0 lml14_1 lml14_2 lml15_0 lml15_1 lml15_2 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 VDD VSS
+.subckt cam_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n0 pre_n1 pre_n2 pre_n3 pre_n4 pre_n5 pre_n6 pre_n7 pre_n8 pre_n9 pre_n10 pre_n11 pre_n12 pre_n13 pre_n14 pre_n15 ml1s0 ml1s1 ml1s2 ml1s3 ml1s4 ml1s5 ml1s6 ml1s7 ml1s8 ml1s9 ml1s10 ml1s11 ml1s12 ml1s13 ml1s14 ml1s15 lml0_0 lml0_1 lml0_2 lml1_0 lml1_1 lml1_2 lml2_0 lml2_1 lml2_2 lml3_0 lml3_1 lml3_2 lml4_0 lml4_1 lml4_2 lml5_0 lml5_1 lml5_2 lml6_0 lml6_1 lml6_2 lml7_0 lml7_1 lml7_2 lml8_0 lml8_1 lml8_2 lml9_0 lml9_1 lml9_2 lml10_0 lml10_1 lml10_2 lml11_0 lml11_1 lml11_2 lml12_0 lml12_1 lml12_2 lml13_0 lml13_1 lml13_2 lml14_0 lml14_1 lml14_2 lml15_0 lml15_1 lml15_2 win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 rsl rslb VDD VSS
 
 * rows
 xr0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n0 ml1s0 lml0_0 lml0_1 lml0_2 win0 VDD VSS cam_row
@@ -19,69 +19,38 @@ xr13 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 xr14 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl14 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n14 ml1s14 lml14_0 lml14_1 lml14_2 win14 VDD VSS cam_row
 xr15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n15 ml1s15 lml15_0 lml15_1 lml15_2 win15 VDD VSS cam_row
 
-* column line wire estimates, 16 rows of 2 um at 0.2 fF/um
-cwsl0 sl0 VSS {wire*6.4f}
-cwslb0 slb0 VSS {wire*6.4f}
-cwbl0 bl0 VSS {wire*6.4f}
-cwblb0 blb0 VSS {wire*6.4f}
-cwsl1 sl1 VSS {wire*6.4f}
-cwslb1 slb1 VSS {wire*6.4f}
-cwbl1 bl1 VSS {wire*6.4f}
-cwblb1 blb1 VSS {wire*6.4f}
-cwsl2 sl2 VSS {wire*6.4f}
-cwslb2 slb2 VSS {wire*6.4f}
-cwbl2 bl2 VSS {wire*6.4f}
-cwblb2 blb2 VSS {wire*6.4f}
-cwsl3 sl3 VSS {wire*6.4f}
-cwslb3 slb3 VSS {wire*6.4f}
-cwbl3 bl3 VSS {wire*6.4f}
-cwblb3 blb3 VSS {wire*6.4f}
-cwsl4 sl4 VSS {wire*6.4f}
-cwslb4 slb4 VSS {wire*6.4f}
-cwbl4 bl4 VSS {wire*6.4f}
-cwblb4 blb4 VSS {wire*6.4f}
-cwsl5 sl5 VSS {wire*6.4f}
-cwslb5 slb5 VSS {wire*6.4f}
-cwbl5 bl5 VSS {wire*6.4f}
-cwblb5 blb5 VSS {wire*6.4f}
-cwsl6 sl6 VSS {wire*6.4f}
-cwslb6 slb6 VSS {wire*6.4f}
-cwbl6 bl6 VSS {wire*6.4f}
-cwblb6 blb6 VSS {wire*6.4f}
-cwsl7 sl7 VSS {wire*6.4f}
-cwslb7 slb7 VSS {wire*6.4f}
-cwbl7 bl7 VSS {wire*6.4f}
-cwblb7 blb7 VSS {wire*6.4f}
-cwsl8 sl8 VSS {wire*6.4f}
-cwslb8 slb8 VSS {wire*6.4f}
-cwbl8 bl8 VSS {wire*6.4f}
-cwblb8 blb8 VSS {wire*6.4f}
-cwsl9 sl9 VSS {wire*6.4f}
-cwslb9 slb9 VSS {wire*6.4f}
-cwbl9 bl9 VSS {wire*6.4f}
-cwblb9 blb9 VSS {wire*6.4f}
-cwsl10 sl10 VSS {wire*6.4f}
-cwslb10 slb10 VSS {wire*6.4f}
-cwbl10 bl10 VSS {wire*6.4f}
-cwblb10 blb10 VSS {wire*6.4f}
-cwsl11 sl11 VSS {wire*6.4f}
-cwslb11 slb11 VSS {wire*6.4f}
-cwbl11 bl11 VSS {wire*6.4f}
-cwblb11 blb11 VSS {wire*6.4f}
-cwsl12 sl12 VSS {wire*6.4f}
-cwslb12 slb12 VSS {wire*6.4f}
-cwbl12 bl12 VSS {wire*6.4f}
-cwblb12 blb12 VSS {wire*6.4f}
-cwsl13 sl13 VSS {wire*6.4f}
-cwslb13 slb13 VSS {wire*6.4f}
-cwbl13 bl13 VSS {wire*6.4f}
-cwblb13 blb13 VSS {wire*6.4f}
-cwsl14 sl14 VSS {wire*6.4f}
-cwslb14 slb14 VSS {wire*6.4f}
-cwbl14 bl14 VSS {wire*6.4f}
-cwblb14 blb14 VSS {wire*6.4f}
-cwsl15 sl15 VSS {wire*6.4f}
-cwslb15 slb15 VSS {wire*6.4f}
-cwbl15 bl15 VSS {wire*6.4f}
-cwblb15 blb15 VSS {wire*6.4f}
+* replica columns at the array edges, every cell written and compared all the time;
+* en_gen drives rsl and rslb, so en sees the wire of a real column
+xra0 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra1 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra2 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra3 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra4 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra5 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra6 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra7 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra8 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra9 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra10 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra11 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra12 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra13 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra14 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xra15 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
+xrb0 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb1 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb2 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb3 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb4 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb5 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb6 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb7 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb8 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb9 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb10 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb11 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb12 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb13 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb14 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
+xrb15 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
 .ends cam_array

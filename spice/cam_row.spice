@@ -17,7 +17,6 @@ xsn ml1s ml1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * The gate capacitor holds ML1 above 0.75 VDD while a mismatched ground-end bit is still
 * leaving the rail and the upper bits share their charge into the chain.
 xhold VSS ml1 VSS VSS sg13_lv_nmos w=0.6u l=0.5u
-cwml1 ml1 VSS {wire*2.4f}                             $ wire estimate, 4 cells of 3 um
 
 * second segment, three local chains
 xb7 bl7 blb7 wl sl7 slb7 lml0 ln0_0 VDD VSS cam_cell
@@ -32,13 +31,6 @@ xb15 bl15 blb15 wl sl15 slb15 lml2 ln2_0 VDD VSS cam_cell
 xb14 bl14 blb14 wl sl14 slb14 ln2_0 ln2_1 VDD VSS cam_cell
 xb13 bl13 blb13 wl sl13 slb13 ln2_1 ln2_2 VDD VSS cam_cell
 xb12 bl12 blb12 wl sl12 slb12 ln2_2 lft2 VDD VSS cam_cell
-
-* row line wire estimates, 3 um cell pitch and 0.2 fF/um
-cwwl wl VSS {wire*9.6f}                               $ 16 cells
-cwlml0 lml0 VSS {wire*4.8f}                          $ 8 cells back to the row end
-cwlml1 lml1 VSS {wire*7.2f}                          $ 12 cells back to the row end
-cwlml2 lml2 VSS {wire*9.6f}                          $ 16 cells back to the row end
-cwwin win VSS {wire*9.6f}                            $ foot gate line along the row
 
 * local feet, one beside each chain's ground-end cell
 * A foot at the row end would hang each chain's ground end on a wire back to it; that wire,

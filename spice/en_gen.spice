@@ -1,5 +1,5 @@
 * select clock and search-line settle pulse
-.subckt en_gen clk init sck sckb en VDD VSS
+.subckt en_gen clk init sck sckb en rsl rslb VDD VSS
 
 * select clock tree, 17 drivers and the replica
 xc1p c1 clk VDD VDD sg13_lv_pmos w=4u l=0.13u         $ kept small, clk is the shared core clock net
@@ -10,12 +10,12 @@ xc3p sckb c2 VDD VDD sg13_lv_pmos w=12u l=0.13u       $ 18 x 2.4 um of select ga
 xc3n sckb c2 VSS VSS sg13_lv_nmos w=6u l=0.13u
 xc4p sck c1 VDD VDD sg13_lv_pmos w=12u l=0.13u        $ one stage ahead of sckb, the select tolerates the skew
 xc4n sck c1 VSS VSS sg13_lv_nmos w=6u l=0.13u
-cwsck sck VSS {wire*20f}                            $ wire estimate, 100 um across the driver row
-cwsckb sckb VSS {wire*20f}                          $ wire estimate
+cwsck sck VSS {wire*14f}                            $ wire estimate, 69 um across the driver row
+cwsckb sckb VSS {wire*14f}                          $ wire estimate
 
-* replica driver and column
-* Each replica line carries 16 cells held with their pass device on, the heaviest a real line
-* can see. The cells are written through their access devices so their state is fixed at power-up.
+* replica driver
+* rsl and rslb are the array's two edge columns, whose 16 cells hold their pass device on, the
+* heaviest load a real line can see, with the wire of a real column.
 xrep sck sckb VDD VSS init_n init_n rsl rslb VDD VSS sl_driver
 xinp init_n init VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ init idles the replica, which holds en low
 xinn init_n init VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ two replica-driver gates, init changes at edges only
@@ -23,40 +23,6 @@ xinn init_n init VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ two replica-driver gat
 * at 0.9 VDD; gate capacitors, so the margin tracks the line's own devices
 xcm1 VSS rsl VSS VSS sg13_lv_nmos w=3u l=1u     $ about 0.1 ns of margin at ff_hot, 0.2 ns at ss_cold
 xcm2 VSS rslb VSS VSS sg13_lv_nmos w=3u l=1u
-xra0 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra1 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra2 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra3 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra4 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra5 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra6 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra7 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra8 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra9 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra10 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra11 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra12 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra13 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra14 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xra15 VDD VSS VDD rsl VSS VSS VSS VDD VSS cam_cell
-xrb0 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb1 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb2 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb3 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb4 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb5 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb6 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb7 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb8 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb9 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb10 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb11 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb12 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb13 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb14 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-xrb15 VSS VDD VDD VSS rslb VSS VSS VDD VSS cam_cell
-cwrsl rsl VSS {wire*6.4f}                           $ wire estimate, as a column
-cwrslb rslb VSS {wire*6.4f}                         $ wire estimate
 
 * en clock branch: clk itself and one inverter feed the AOI22
 xk1p k1 clk VDD VDD sg13_lv_pmos w=3.2u l=0.13u       $ 6 um of AOI22 gate

@@ -28,7 +28,7 @@ def main():
            f"{names('match', ROWS)} vpwr vgated vgnd pwr_ctrl",
            "",
            "* select clock and evaluate pulse",
-           "xen clkg init sck sckb en vgated vgnd en_gen",
+           "xen clkg init sck sckb en rsl rslb vgated vgnd en_gen",
            "",
            "* first-segment search lines, idle when v is low"]
     for bit in range(NIBBLE):
@@ -44,7 +44,7 @@ def main():
             "xarray " + " ".join([names("bl", BITS), names("blb", BITS), names("wl", ROWS), names("sl", BITS),
                                  names("slb", BITS), names("pre_n", ROWS), names("ml1s", ROWS),
                                  " ".join(f"lml{r}_{i}" for r in range(ROWS) for i in range(3)),
-                                 names("win", ROWS)]) + " vpwr vgnd cam_array",
+                                 names("win", ROWS)]) + " rsl rslb vpwr vgnd cam_array",
             "",
             "* word lines, always on so that they stay low in power-down"]
     for row in range(ROWS):

@@ -64,9 +64,10 @@ def write_ic(words, name, path, instance):
     for word, value in sorted(words.items()):
         for bit in range(16):
             one = value >> bit & 1
-            node = f"{instance}.xr{word}.xb{bit}"
+            # storage nodes as the extracted array names them (xr0/xb0/d becomes xr0_xb0_d)
+            node = f"{instance}.xr{word}_xb{bit}"
             # 1.0 V is above the trip point at every corner; the cell regenerates to its rail
-            out.append(f".ic v({node}.d)={1.0 if one else 0} v({node}.db)={0 if one else 1.0}")
+            out.append(f".ic v({node}_d)={1.0 if one else 0} v({node}_db)={0 if one else 1.0}")
     path.write_text("\n".join(out) + "\n")
 
 

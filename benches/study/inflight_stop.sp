@@ -18,6 +18,11 @@ vclk clk_src 0 pwl(0 {vdd} 0.45n {vdd} 0.5n 0 3.2n 0 3.25n {vdd} 5.45n {vdd}
 + {e1+10.025n} 0 {e1+12.725n} 0 {e1+12.775n} {vdd} {e1+14.975n} {vdd} {e1+15.025n} 0 {e2-0.025n} 0
 + {e2+0.025n} {vdd} {e2+2.225n} {vdd} {e2+2.275n} 0)
 
+* word written through the bit lines, closed by the first clock fall, bit lines released at
+* the next rise
+vwle wle_src 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
+vwen wen_src 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0)
+
 * init released at the first edge, then again between the two searches
 vinit init_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {e1+1.975n} 0 {e1+2.025n} {vdd} {e1+5.025n} {vdd}
 + {e1+5.075n} 0)
@@ -67,32 +72,6 @@ xsl12 sck sckb s2zero s2zero vdd vdd sl12 slb12 vdd 0 sl_driver
 xsl13 sck sckb s2zero s2zero vdd vdd sl13 slb13 vdd 0 sl_driver
 xsl14 sck sckb s2zero s2zero vdd vdd sl14 slb14 vdd 0 sl_driver
 xsl15 sck sckb s2zero s2zero vdd vdd sl15 slb15 vdd 0 sl_driver
-
-* column loads of the other 15 rows
-csl4 sl4 0 {23.6f+wire*6.4f}
-cslb4 slb4 0 {23.6f+wire*6.4f}
-csl5 sl5 0 {23.6f+wire*6.4f}
-cslb5 slb5 0 {23.6f+wire*6.4f}
-csl6 sl6 0 {23.6f+wire*6.4f}
-cslb6 slb6 0 {23.6f+wire*6.4f}
-csl7 sl7 0 {23.6f+wire*6.4f}
-cslb7 slb7 0 {23.6f+wire*6.4f}
-csl8 sl8 0 {23.6f+wire*6.4f}
-cslb8 slb8 0 {23.6f+wire*6.4f}
-csl9 sl9 0 {23.6f+wire*6.4f}
-cslb9 slb9 0 {23.6f+wire*6.4f}
-csl10 sl10 0 {23.6f+wire*6.4f}
-cslb10 slb10 0 {23.6f+wire*6.4f}
-csl11 sl11 0 {23.6f+wire*6.4f}
-cslb11 slb11 0 {23.6f+wire*6.4f}
-csl12 sl12 0 {23.6f+wire*6.4f}
-cslb12 slb12 0 {23.6f+wire*6.4f}
-csl13 sl13 0 {23.6f+wire*6.4f}
-cslb13 slb13 0 {23.6f+wire*6.4f}
-csl14 sl14 0 {23.6f+wire*6.4f}
-cslb14 slb14 0 {23.6f+wire*6.4f}
-csl15 sl15 0 {23.6f+wire*6.4f}
-cslb15 slb15 0 {23.6f+wire*6.4f}
 
 * select gates of the issue driver, left out
 csck sck 0 3.2f

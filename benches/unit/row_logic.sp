@@ -7,17 +7,26 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * clock 45 % high, rising at 2.725 + 5k ns and falling at 4.975 + 5k ns (source mid-levels),
-* five cycles
+* five cycles after a first high half for the write that ends at 0.475 ns
 * Each search's local evaluation falls in a high half, so it gets the short 2.25 ns transition.
-vclk clk_src 0 pulse(0 {vdd} 2.7n 50p 50p 2.2n 5n 5)
+vclk clk_src 0 pwl(0 {vdd} 0.45n {vdd} 0.5n 0 2.7n 0 2.75n {vdd} 4.95n {vdd} 5n 0 7.7n 0 7.75n {vdd}
++ 9.95n {vdd} 10n 0 12.7n 0 12.75n {vdd} 14.95n {vdd} 15n 0 17.7n 0 17.75n {vdd} 19.95n {vdd} 20n 0
++ 22.7n 0 22.75n {vdd} 24.95n {vdd} 25n 0)
 xbclk clk clk_src vbuf 0 sg13g2_buf_4
 
-* init released in the first high half, with every flip-flop input low
+* init released in the high half from 2.725 ns, with every flip-flop input low
 vinit init_src 0 pwl(0 {vdd} 3.8n {vdd} 3.85n 0)
 xbinit init init_src vbuf 0 sg13g2_buf_1
 
+* write the word, closed by the first clock fall, bit lines released at the next rise
+* The word line is already open at the operating point, so the cells and the chain nodes start
+* settled, as long after a write. Opened at 2.725 ns instead, it finds the cells metastable, and
+* the second-segment chain nodes are still 0.2 V low at search 1, so the local senses gain 12 ps.
+vwle wle_src 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
+vwen wen_src 0 pwl(0 {vdd} 2.7n {vdd} 2.75n 0)
+
 * select clock and settle pulse, en shared by the 16 rows (wire inside en_gen, row gates here)
-xen clk init sck sckb en vdd 0 en_gen
+xen clk init sck sckb en rsl rslb vdd 0 en_gen
 cen en 0 40f
 
 * data levels
@@ -62,76 +71,11 @@ xsl15 sck sckb datop lo hi hi sl15 slb15 vdd 0 sl_driver
 xissue sck sckb hi hi hi lo issue issue_n vdd 0 sl_driver
 cissue issue 0 {wire*10f}
 
-* column loads of the other 15 rows, about 1.6 fF a cell and 6.4 fF of wire
-csl0 sl0 0 {23.6f+wire*6.4f}
-cslb0 slb0 0 {23.6f+wire*6.4f}
-csl1 sl1 0 {23.6f+wire*6.4f}
-cslb1 slb1 0 {23.6f+wire*6.4f}
-csl2 sl2 0 {23.6f+wire*6.4f}
-cslb2 slb2 0 {23.6f+wire*6.4f}
-csl3 sl3 0 {23.6f+wire*6.4f}
-cslb3 slb3 0 {23.6f+wire*6.4f}
-csl4 sl4 0 {23.6f+wire*6.4f}
-cslb4 slb4 0 {23.6f+wire*6.4f}
-csl5 sl5 0 {23.6f+wire*6.4f}
-cslb5 slb5 0 {23.6f+wire*6.4f}
-csl6 sl6 0 {23.6f+wire*6.4f}
-cslb6 slb6 0 {23.6f+wire*6.4f}
-csl7 sl7 0 {23.6f+wire*6.4f}
-cslb7 slb7 0 {23.6f+wire*6.4f}
-csl8 sl8 0 {23.6f+wire*6.4f}
-cslb8 slb8 0 {23.6f+wire*6.4f}
-csl9 sl9 0 {23.6f+wire*6.4f}
-cslb9 slb9 0 {23.6f+wire*6.4f}
-csl10 sl10 0 {23.6f+wire*6.4f}
-cslb10 slb10 0 {23.6f+wire*6.4f}
-csl11 sl11 0 {23.6f+wire*6.4f}
-cslb11 slb11 0 {23.6f+wire*6.4f}
-csl12 sl12 0 {23.6f+wire*6.4f}
-cslb12 slb12 0 {23.6f+wire*6.4f}
-csl13 sl13 0 {23.6f+wire*6.4f}
-cslb13 slb13 0 {23.6f+wire*6.4f}
-csl14 sl14 0 {23.6f+wire*6.4f}
-cslb14 slb14 0 {23.6f+wire*6.4f}
-csl15 sl15 0 {23.6f+wire*6.4f}
-cslb15 slb15 0 {23.6f+wire*6.4f}
+* column loads of the other 15 rows and the replica columns, from the extracted array
+.include $ROOT/build/col_load.inc
 
-* row under test, written once through .ic, word line off
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 0 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n ml1s lml0 lml1 lml2 win vdd 0 cam_row
-rbl0 bl0 vdd 100k
-rblb0 blb0 vdd 100k
-rbl1 bl1 vdd 100k
-rblb1 blb1 vdd 100k
-rbl2 bl2 vdd 100k
-rblb2 blb2 vdd 100k
-rbl3 bl3 vdd 100k
-rblb3 blb3 vdd 100k
-rbl4 bl4 vdd 100k
-rblb4 blb4 vdd 100k
-rbl5 bl5 vdd 100k
-rblb5 blb5 vdd 100k
-rbl6 bl6 vdd 100k
-rblb6 blb6 vdd 100k
-rbl7 bl7 vdd 100k
-rblb7 blb7 vdd 100k
-rbl8 bl8 vdd 100k
-rblb8 blb8 vdd 100k
-rbl9 bl9 vdd 100k
-rblb9 blb9 vdd 100k
-rbl10 bl10 vdd 100k
-rblb10 blb10 vdd 100k
-rbl11 bl11 vdd 100k
-rblb11 blb11 vdd 100k
-rbl12 bl12 vdd 100k
-rblb12 blb12 vdd 100k
-rbl13 bl13 vdd 100k
-rblb13 blb13 vdd 100k
-rbl14 bl14 vdd 100k
-rblb14 blb14 vdd 100k
-rbl15 bl15 vdd 100k
-rblb15 blb15 vdd 100k
-.ic v(xrow.xb0.d)=1 v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)=1 v(xrow.xb2.d)=1 v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)=1 v(xrow.xb4.d)=1 v(xrow.xb4.db)=0 v(xrow.xb5.d)=0 v(xrow.xb5.db)=1 v(xrow.xb6.d)=1 v(xrow.xb6.db)=0 v(xrow.xb7.d)=0 v(xrow.xb7.db)=1
-.ic v(xrow.xb8.d)=1 v(xrow.xb8.db)=0 v(xrow.xb9.d)=0 v(xrow.xb9.db)=1 v(xrow.xb10.d)=1 v(xrow.xb10.db)=0 v(xrow.xb11.d)=0 v(xrow.xb11.db)=1 v(xrow.xb12.d)=1 v(xrow.xb12.db)=0 v(xrow.xb13.d)=0 v(xrow.xb13.db)=1 v(xrow.xb14.d)=1 v(xrow.xb14.db)=0 v(xrow.xb15.d)=0 v(xrow.xb15.db)=1
+* row under test
+xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 pre_n ml1s lml0 lml1 lml2 win vdd 0 cam_row
 
 * row logic under test
 xfirst ml1s clk init ck ckb mlr1 vdd 0 ml_first
@@ -140,6 +84,35 @@ xmatch lml0 lml1 lml2 win pre_n mlr1 ff1 ff2 en ck ckb init mraw match vdd 0 lg_
 cpre pre_n 0 {wire*5f}
 cmraw mraw 0 15f
 cmatch match 0 5f
+
+* write path
+* It is placed last so that the blocks above keep their mismatch draws.
+
+* strobes through kit buffers
+xbwle wle wle_src vbuf 0 sg13g2_buf_1
+xbwen wen wen_src vbuf 0 sg13g2_buf_1
+
+* word-line driver, isolation off
+xwl wle clk hi wl vdd 0 wl_driver
+
+* stored word 0x5555, left on the floating bit lines once wen falls, as in the macro
+xbl0 hi wen bl0 blb0 vdd 0 bl_driver
+xbl1 lo wen bl1 blb1 vdd 0 bl_driver
+xbl2 hi wen bl2 blb2 vdd 0 bl_driver
+xbl3 lo wen bl3 blb3 vdd 0 bl_driver
+xbl4 hi wen bl4 blb4 vdd 0 bl_driver
+xbl5 lo wen bl5 blb5 vdd 0 bl_driver
+xbl6 hi wen bl6 blb6 vdd 0 bl_driver
+xbl7 lo wen bl7 blb7 vdd 0 bl_driver
+xbl8 hi wen bl8 blb8 vdd 0 bl_driver
+xbl9 lo wen bl9 blb9 vdd 0 bl_driver
+xbl10 hi wen bl10 blb10 vdd 0 bl_driver
+xbl11 lo wen bl11 blb11 vdd 0 bl_driver
+xbl12 hi wen bl12 blb12 vdd 0 bl_driver
+xbl13 lo wen bl13 blb13 vdd 0 bl_driver
+xbl14 hi wen bl14 blb14 vdd 0 bl_driver
+xbl15 lo wen bl15 blb15 vdd 0 bl_driver
+
 
 * trip-point probe, idle until 25.2 ns
 * Once the last transient figure is taken and the clock has stopped, each local line is forced
@@ -152,6 +125,11 @@ bforce0 0 lml0 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml0))'
 bforce1 0 lml1 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml1))'
 bforce2 0 lml2 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml2))'
 
+* mraw as the match-time probe sees it: a match that never reaches mraw reads as arriving at
+* 25 ns, after its capture, so the slack comes out negative instead of voiding the run
+vlate late 0 pwl(0 0 25n 0 25.05n {vdd})
+bmraw mraw_seen 0 v='max(v(mraw), v(late))'
+
 * A shunt of 1 TOhm on every node keeps the operating point of nodes that only leakage holds
 .options rshunt=1e12
 .tran 5p 28.4n 0 20p
@@ -163,7 +141,7 @@ bforce2 0 lml2 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml2))'
 .meas tran t_sense1 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense1) val={vdd/2} rise=1 td=7.8n
 .meas tran t_sense2 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense2) val={vdd/2} rise=1 td=7.8n
 .meas tran t_close trig v(clk) val={vdd/2} rise=2 targ v(win) val={vdd/2} fall=1 td=9.9n
-.meas tran t_mraw trig v(clk) val={vdd/2} rise=2 targ v(mraw) val={vdd/2} rise=1 td=9.9n
+.meas tran t_mraw trig v(clk) val={vdd/2} rise=2 targ v(mraw_seen) val={vdd/2} rise=1 td=9.9n
 .meas tran t_capture trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} rise=3
 .meas tran match_first find v(match) at=13.5n
 
