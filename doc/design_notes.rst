@@ -3,8 +3,11 @@ Design notes
 
 These notes keep the reasons behind the first cut: the cell choice, the figures of each block from
 its own bench, the design failures met on the way with their causes and fixes, and the CPU time of
-every bench. Every figure names the deck that made it. All figures here are from schematics
-(transistors with the kit's junction areas and estimated wire loads); the array is not drawn yet.
+every bench. Every figure names the deck and the run that made it. The array (cam_row and
+cam_array) is drawn, and since commit c6f9bf0 every bench that holds it simulates its extracted
+netlist (transistors with the drawn junction areas and the extracted capacitance); the blocks
+around it stay schematics with the kit's junction areas and estimated wire loads. Figures from
+runs before that commit are from schematics throughout and say so.
 
 Cell choice
 -----------

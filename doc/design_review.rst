@@ -161,8 +161,13 @@ covers it.
      - Under a layout fault only nets labelled in the top cell can be probed, so row decks that set
        the word by .ic inside the cells and time an inner ML1 give void runs.
      - the layout fault is never shown
-     - the row decks write their word through the bit lines and the word line; cam_row labels ML1
-     - *not covered yet* (the array is not drawn)
+     - the row decks write their word through the bit lines and the word line with the project's
+       bit-line and word-line drivers, and probe only ML1, which cam_row labels in its top cell (as
+       cam_array labels each row's); faulted decks measure on probes that cannot miss, so a line
+       that never arrives gives a long time, not a void run
+     - t1st, mlmargin, rowstop, row_logic and t1st_array write through the ports; the faults check
+       of fault_ml_detour, tried first by hand on a copy (t1st 12.1 ns at ss_cold, 1.87 ns at
+       sf_cold, 1.14 ns at tt) and of fault_local_keeper (local_window -16.1 ns at ss_cold)
    * - RV3
      - Extracted mismatch samples and seventeen whole-macro runs could take CI past its limit.
      - a time-out fails CI
@@ -197,8 +202,10 @@ covers it.
      - en's replica lines carry a schematic wire estimate while the real lines will carry their
        extracted wire, which can reopen the local window.
      - breaks search_correct after extraction
-     - the replica columns are drawn as the array's edge columns
-     - *not covered yet* (the array is not drawn); sl_en row en_after_lines on the schematic
+     - the replica columns are drawn as the array's edge columns, 16 cells each, so rsl and rslb
+       carry 17.1 and 17.6 fF of extracted wire against 17.7 fF on sl0
+     - sl_en on the extracted array (row en_after_lines, 4 samples at ff_hot); hazard and search,
+       every corner, on the extracted array
    * - C3
      - The row decks drove pre_n from a kit NAND2 and a timed source, not from self_prech.
      - T1st and the reuse case judged on a stand-in
