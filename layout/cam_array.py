@@ -247,62 +247,60 @@ def rails(d, x0, x1):
     d.box("metal3", x0, CH - 0.58, x1, CH + 0.58)
 
 
-def draw_row(layout, cam_cell, detour=0.0):
+def draw_row(layout, cam_cell, plan):
     cell = layout.create_cell("cam_row")
     d = Drawing(layout, cell)
 
     # periphery at the row start, then four segments of four cells
-    x = draw_periphery(d)
+    x = draw_periphery(d, plan)
     order = [[3, 2, 1, 0], [7, 6, 5, 4], [11, 10, 9, 8], [15, 14, 13, 12]]
-    column_x = {}
     starts = []
     for segment, bits in enumerate(order):
         starts.append(x)
         for bit in bits:
             d.place(cam_cell, x, 0)
-            column_x[bit] = x
-            COLUMN_X[bit] = x
+            plan["column_x"][bit] = x
             x += CW
         if segment == 0:
-            x = draw_tap_gap(d, x)
+            x = draw_tap_gap(d, x, plan)
         else:
-            x = draw_foot_gap(d, x, segment - 1, last=(segment == 3))
+            x = draw_foot_gap(d, x, plan, segment - 1, last=(segment == 3))
     width = x
 
     # rails and row lines along the whole row
     rails(d, 0, width)
-    for name, end in TRACK_END.items():
+    for name, end in plan["track_end"].items():
         layer, y = TRACKS[name]
-        start = 0 if layer == "metal3" else FIRST_CELL[0]
+        start = 0 if layer == "metal3" else plan["first_cell"]
         d.box(layer, start, y - TRACK_H, end + 0.145, y + TRACK_H)
 
     # VDD shield on Metal4 over the VDD rail, between win and lml2
-    d.box("metal4", FIRST_CELL[0], VDD_Y - TRACK_H, width, VDD_Y + TRACK_H)
-    for x0 in [FIRST_CELL[0] + 0.30] + GAP_CENTRES + [width - 0.30]:
+    d.box("metal4", plan["first_cell"], VDD_Y - TRACK_H, width, VDD_Y + TRACK_H)
+    for x0 in [plan["first_cell"] + 0.30] + plan["gap_centres"] + [width - 0.30]:
         d.square("via3", x0, VDD_Y, 0.19)
 
     # VSS shield between the local lines, open around the lml2 landing
-    for x0, x1 in ((0, SHIELD_BREAK[0]), (SHIELD_BREAK[1], width)):
+    for x0, x1 in ((0, plan["shield_break"][0]), (plan["shield_break"][1], width)):
         d.box("metal3", x0, SHIELD_Y - TRACK_H, x1, SHIELD_Y + TRACK_H)
     d.box("metal1", 0, WL_Y - 0.08, starts[0], WL_Y + 0.08)
     d.box("nwell", 0, NW[0], width, NW[1] - 0.28)
 
     # ports
-    for bit, x0 in column_x.items():
+    for bit, x0 in plan["column_x"].items():
         d.label("metal2", f"bl{bit}", x0 + COL[0], CH / 2)
         d.label("metal2", f"blb{bit}", x0 + COL[4], CH / 2)
         d.label("metal2", f"sl{bit}", x0 + COL[1], CH / 2)
         d.label("metal2", f"slb{bit}", x0 + COL[3], CH / 2)
     d.label("metal1", "wl", 0.10, WL_Y)
     for name, (layer, y) in TRACKS.items():
-        d.label(layer, name, 0.10 if layer == "metal3" else FIRST_CELL[0] + 0.10, y)
+        d.label(layer, name, 0.10 if layer == "metal3" else plan["first_cell"] + 0.10, y)
     d.label("metal3", "VDD", 0.10, VDD_Y)
     d.label("metal3", "VSS", 0.10, VSS_Y)
     d.box("boundary", 0, 0, width, CH)
     return cell, width
 
 
-def draw_periphery(d):
+def draw_periphery(d, plan):
     """ML1 precharge, keeper, sense inverter and hold capacitor; returns the first cell's x."""
     # precharge, pre_n gate contact above it with the port to the row start
     pre_left, pre_gate, pre_right, _ = d.mos(1.00, PA_Y, 0.60, 0.13, "p")
@@ -334,8 +332,8 @@ def draw_periphery(d):
     first_cell = chain_x + 0.45
     d.box("metal2", pre_right - 0.20, bus_y - 0.11, chain_x + 0.20, bus_y + 0.11)
     d.label("metal2", "ml1", chain_x, bus_y)
-    ML1_LABEL.extend([chain_x, bus_y])
-    FIRST_CELL.append(first_cell)
+    plan["ml1_label"] = (chain_x, bus_y)
+    plan["first_cell"] = first_cell
 
     # drains of precharge and keeper up to the bus
     for x in (pre_right, keep_right):
@@ -382,9 +380,9 @@ def draw_periphery(d):
     return first_cell
 
 
-def draw_tap_gap(d, x):
+def draw_tap_gap(d, x, plan):
     """First segment's ground end and the second segment's local line, with ties."""
-    GAP_CENTRES.append(x + GAP_TAP / 2)
+    plan["gap_centres"].append(x + GAP_TAP / 2)
     xa, xb = x + 0.35, x + 1.00
 
     # ground end of the first segment
@@ -398,7 +396,7 @@ def draw_tap_gap(d, x):
     d.via1(xb, CHAIN_Y, m2_pad=False)
     d.box("metal2", xb - 0.11, TRACKS["lml0"][1] - 0.145, xb + 0.11, CHAIN_Y + 0.145)
     d.square("via2", xb, TRACKS["lml0"][1], 0.19)
-    TRACK_END["lml0"] = xb
+    plan["track_end"]["lml0"] = xb
 
     # well and substrate ties
     d.tap(xa, VDD_Y, "n")
@@ -411,9 +409,9 @@ def draw_tap_gap(d, x):
     return x + GAP_TAP
 
 
-def draw_foot_gap(d, x, foot, last):
+def draw_foot_gap(d, x, plan, foot, last):
     """Foot of the segment on the left and, except at the row end, the next local line."""
-    GAP_CENTRES.append(x + 1.30)
+    plan["gap_centres"].append(x + 1.30)
     left, gate, right, _ = d.mos(x + 0.33, 2.95, 0.70, 0.13, "n", contacts=2)
 
     # chain ground end on the drain
@@ -429,7 +427,7 @@ def draw_foot_gap(d, x, foot, last):
     d.box("metal2", win_x - 0.11, LANDING_Y - 0.145, win_x + 0.11, win_y + 0.145)
     d.landing(win_x, LANDING_Y)
     d.box("metal4", win_x - 0.10, TRACKS["win"][1] - TRACK_H, win_x + 0.10, LANDING_Y + 0.145)
-    TRACK_END["win"] = win_x
+    plan["track_end"]["win"] = win_x
 
     # source to the shared VSS rail
     d.box("metal1", right - 0.08, 3.0, right + 0.08, CH)
@@ -446,8 +444,8 @@ def draw_foot_gap(d, x, foot, last):
             d.square("via2", xl, track, 0.19)
         else:
             d.landing(xl, track)
-            SHIELD_BREAK.extend([xl - 0.60, xl + 0.60])
-        TRACK_END[f"lml{foot + 1}"] = xl
+            plan["shield_break"] = (xl - 0.60, xl + 0.60)
+        plan["track_end"][f"lml{foot + 1}"] = xl
 
     # ties, and a strap joining the row's VSS rails and the shield
     d.tap(x + 1.60, VDD_Y, "n")
@@ -461,11 +459,11 @@ def draw_foot_gap(d, x, foot, last):
     return x + GAP_FOOT
 
 
-def draw_array(layout, cam_cell, cam_row, row_width):
+def draw_array(layout, cam_cell, cam_row, plan):
     cell = layout.create_cell("cam_array")
     d = Drawing(layout, cell)
     row_x = CW + REPLICA_GAP
-    right_x = row_x + row_width + REPLICA_GAP
+    right_x = row_x + plan["width"] + REPLICA_GAP
     width = right_x + CW
 
     for r in range(16):
@@ -488,7 +486,7 @@ def draw_array(layout, cam_cell, cam_row, row_width):
         box("metal3", 0, VDD_Y - 0.15, width, VDD_Y + 0.15)
         box("metal3", 0, CH - 0.58, width, CH + 0.58)
         box("nwell", CW, NW[0], row_x, NW[1])
-        box("nwell", row_x + row_width, NW[0], right_x, NW[1])
+        box("nwell", row_x + plan["width"], NW[0], right_x, NW[1])
 
         # replica ties: word line on the VDD column, bit lines and the idle line on the rails
         for x0, vdd_col, vss_col, idle_col in ((0, COL[0], COL[4], COL[3]), (right_x, COL[4], COL[0], COL[1])):
@@ -521,13 +519,13 @@ def draw_array(layout, cam_cell, cam_row, row_width):
         d.label("metal1", f"ml1s{r}", px, base + sign * 3.08)
         for name, (layer, y) in TRACKS.items():
             port = f"win{r}" if name == "win" else f"lml{r}_{name[-1]}"
-            x = px if layer == "metal3" else row_x + FIRST_CELL[0] + 0.10
+            x = px if layer == "metal3" else row_x + plan["first_cell"] + 0.10
             d.label(layer, port, x, base + sign * y)
-        d.label("metal2", f"xr{r}_ml1", row_x + ML1_LABEL[0], base + sign * ML1_LABEL[1])
+        d.label("metal2", f"xr{r}_ml1", row_x + plan["ml1_label"][0], base + sign * plan["ml1_label"][1])
 
     # column ports
     for bit in range(16):
-        x0 = row_x + COLUMN_X[bit]
+        x0 = row_x + plan["column_x"][bit]
         d.label("metal2", f"bl{bit}", x0 + COL[0], 0.10)
         d.label("metal2", f"blb{bit}", x0 + COL[4], 0.10)
         d.label("metal2", f"sl{bit}", x0 + COL[1], 0.10)
@@ -540,12 +538,6 @@ def draw_array(layout, cam_cell, cam_row, row_width):
     return cell
 
 
-COLUMN_X = {}
-GAP_CENTRES = []
-FIRST_CELL = []
-SHIELD_BREAK = []
-ML1_LABEL = []
-TRACK_END = {}
 
 
 def main():
@@ -556,8 +548,10 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cam_cell = draw_cell(layout)
-    cam_row, width = draw_row(layout, cam_cell)
-    draw_array(layout, cam_cell, cam_row, width)
+    plan = {"column_x": {}, "gap_centres": [], "track_end": {}}
+    cam_row, width = draw_row(layout, cam_cell, plan)
+    plan["width"] = width
+    draw_array(layout, cam_cell, cam_row, plan)
 
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     layout.write(args.out)
