@@ -390,10 +390,16 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 ranges allow: the slow process at 1.08 V and 85 C, the fast and the fs process at 1.08 V and 85 C,
 the fast and the sf process at 1.32 V and -40 C, and every estimated wire load scaled by 1.3 against
 ff_hot and by 0.7 against ss_cold (the parameter wire). ``make crossings`` runs them and writes every
-figure to ``doc/crossings.rst``; the page there is from one such run on the circuits of commit
-ab22b35: ten benches at seven crossings, 68 runs (the power controller's deck has no wire load). No run
-failed, no block stopped working and no figure left the limits of its rows. The closest cases are
-below.
+figure to ``doc/crossings.rst``. The page there is from one run on the circuits of commit c6f9bf0,
+after its CI run: the row benches (sl_en, row_logic, t1st, mlmargin, rowstop) simulate the extracted
+row and array, whose capacitance the wire crossings leave alone. Of 68 runs, 66 gave figures and no
+figure left the limits of its rows. The two wire crossings of rowstop failed, because its deck no
+longer sets a wire load of its own and signoff refuses a parameter that a deck never uses;
+``tools/crossings.py`` now marks them not applicable, as it does for t1st and mlmargin. The closest
+cases on the extracted row were T1st 0.81 ns at ss 85 C, en 0.086 ns behind the slowest line,
+the slowest local sense 0.463 ns ahead of the foot's end, a missed local line 0.261 VDD over its
+trip point and the lowest missed ML1 at 0.847 VDD. The table below is from the run on the schematic
+circuits of commit ab22b35, which these figures replace for the row benches.
 
 ============================================== ===================== ==================
 figure (bench)                                 worst crossing        value
@@ -510,6 +516,11 @@ tt           187.0 / 187.1 us             185.2 / 185.8 us
 fs_hot       no trip in 1 ms              no trip in 1 ms
 ============ ============================ ===============================
 
+These times are from the schematic row. The rerun on the extracted row (``make inflight`` on
+commit c6f9bf0) stopped at ff_hot with a timestep too small 1.75 us into the stop, at the clock
+buffer's internal node, and make ended there, so tt and fs_hot were not run. The 1 us rule below
+therefore rests on the schematic figures until that deck runs on the extracted row.
+
 ML1 gives way first. Its sense then reads a miss, so mlr1 stays 0, the word is never precharged and
 its next search can come out wrong as well. A hold device on each line (an NMOS gated by the line's
 own sense, four a word) was tried on copies of the cells: it keeps every line below 0.1 mV through a
@@ -535,6 +546,9 @@ tt, signoff sim         10 of 10       0          0.305 uA, clock stopped  768 s
 ss_cold, signoff sim    10 of 10       0          0.222 uA, clock stopped  754 s
 ss_cold, CI of 3cf296f  10 of 10       0          not a row there          792 s
 ff_hot, CI of 3cf296f   10 of 10       0          1.49 uA, clock stopped   865 s
+tt, sim of c6f9bf0      10 of 10       0          1.19 uA, clock stopped   859 s
+ss_cold, CI of c6f9bf0  10 of 10       0          not a row there          894 s
+ff_hot, CI of c6f9bf0   10 of 10       0          2.26 uA, clock stopped   976 s
 ======================= ============== ========== ======================== ================
 
 The two ``signoff sim`` runs were made while the drain deck of commit fe90c19 was written, on the
@@ -544,6 +558,13 @@ whose stored words differ. That scenario drains in 8 cycles. The wake deck now r
 100 ps after a rising edge, 100 ps after a falling edge and 100 ps before a rising edge, with 16
 searches, one for each stored word. In the CI run of commit 3cf296f all 16 came right at every
 corner and the first answer came 3.61 to 3.73 cycles after the release.
+
+With the extracted array (commit c6f9bf0) the drain deck's current asleep rose to 1.19 uA at tt and
+2.26 uA at ff_hot, over the 2 uA limit, while the sleep deck reads 1.42 uA at ff_hot and the array
+alone leaks 0.05 uA there (extracted and schematic alike, idle array deck at ff_hot). Both decks
+average over a window of 12 to 20 ns that starts soon after power-down is set, so the charge of the
+extracted always-on lines still settling is the first suspect; it is not yet traced, and the row
+stands in ``signoff/pending``.
 
 Design failures
 ---------------
@@ -765,32 +786,33 @@ The array's operating point at ss_cold
 CPU time
 --------
 
-ngspice's analysis time of each bench, from the clean-clone CI run of commit 3cf296f, in which up to
-eight runs shared the eight cores, one thread each. A bench with samples gives its mean and its
-longest sample. Benches added or changed since the first cut are marked with a star.
+ngspice's analysis time of each bench, from the clean-clone CI run of commit c6f9bf0 (the first
+with the extracted array), in which up to eight runs shared the eight cores, one thread each. A
+bench with samples gives its range over the samples.
 
 ============================ ============= ===================== =========================
 bench                        simulated     analysis time         runs in CI
 ============================ ============= ===================== =========================
-search, 5 ns clock (*)       125 ns        1274 to 1359 s        5 corners, 45 % duty
-search, 4 ns clock           100 ns        937 s                 tt (rate500)
-hazard (*)                   140 ns        936 to 1044 s         5 corners, 55 % duty
-wake (*)                     145 ns        1029 to 1112 s        5 corners
-power                        160 ns        1273 s                tt
-sleep                        50 ns         358 s                 ff_hot
-drain (*)                    130 ns        792 / 865 s           ss_cold, ff_hot
-t1st (*)                     35.5 ns       52 to 58 s            5 corners
-mlmargin (*)                 15.55 ns      37 s, at most 52 s    20 samples x 5 corners
-rowstop (*)                  20.05 us      145 to 167 s          5 corners
-detff (*)                    20.07 us      64 to 70 s            5 corners
-detff_setup (*)              77 ns         14 s, at most 16 s    20 samples at ss_cold
-sl_en                        9 ns          60 s, at most 61 s    4 samples at ff_hot
-row_logic                    28.4 ns       80 s, at most 90 s    3 samples at ss_cold, 3 at ff_hot
+search, 5 ns clock           125 ns        865 to 973 s          5 corners, 45 % duty
+search, 4 ns clock           100 ns        in the range above    tt (rate500)
+hazard                       140 ns        1039 to 1151 s        5 corners, 55 % duty
+wake                         145 ns        956 to 1026 s         5 corners
+power                        160 ns        1188 s                tt
+sleep                        50 ns         254 s                 ff_hot
+drain                        130 ns        894 / 976 s           ss_cold, ff_hot
+t1st                         35.5 ns       50 to 56 s            5 corners
+t1st_array                   7 ns          32 to 34 s            5 corners (cam_array.toml)
+mlmargin                     15.55 ns      13 to 45 s            20 samples x 5 corners
+rowstop                      20.05 us      134 to 166 s          5 corners
+detff                        20.07 us      62 to 80 s            5 corners
+detff_setup                  77 ns         12 to 15 s            20 samples at ss_cold
+sl_en (extracted array)      9 ns          63 to 71 s            4 samples at ff_hot
+row_logic                    28.4 ns       64 to 85 s            3 samples at ss_cold, 3 at ff_hot
 ============================ ============= ===================== =========================
 
-The clock-stop decks bound their step to 2 ns (detff) and 10 ns (rowstop), so a 10 us stop needs at
-least 5,000 and 1,000 time points. That CI run took 3522 s (59 minutes) in all, 3515 s of it in the
-spec check, and its runs took 27,271 s of analysis time together. The twenty whole-macro runs (6 to
-23 minutes each) set the wall time. CI meets the 100-minute bound on 8 cores but not the 30-minute
-aim, and on 2 cores the same runs would need about 3.8 hours, beyond the 120-minute limit. DR10
-stays open.
+The extracted tt search was timed before the layout keys went into CI: 1001 s, against 1274 to
+1359 s on the schematic, because the extracted array carries no more nodes than the schematic and
+the lines' capacitance is spread over fewer estimated loads. The runs took 24,289 s of analysis
+time together, and the CI run 3278 s (55 minutes) in all, with the faults check taking 106 s. The
+seventeen whole-macro runs set the wall time. CI meets the 100-minute bound on 8 cores but not the
+30-minute aim, and on 2 cores the same runs would need about 3.5 hours. DR10 stays open.

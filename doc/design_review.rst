@@ -81,9 +81,9 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - About 13 whole-circuit runs of 6,000 transistors may exceed the CI time and signoff's run limit.
      - erodes the CI time aim
      - short decks, minutes set per bench, CPU time recorded
-     - CPU times in the design notes; the clean-clone CI run of commit 3cf296f took 59 minutes on
-       8 cores (27,271 s of analysis in all), inside the 100-minute bound but over the 30-minute
-       aim, and about 3.8 hours on 2 cores: *still open*
+     - CPU times in the design notes; the clean-clone CI run of commit c6f9bf0 (extracted array)
+       took 55 minutes on 8 cores (24,289 s of analysis in all), inside the 100-minute bound but
+       over the 30-minute aim, and about 3.5 hours on 2 cores: *still open*
    * - DR11
      - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
      - breaks power
@@ -172,7 +172,9 @@ covers it.
      - Extracted mismatch samples and seventeen whole-macro runs could take CI past its limit.
      - a time-out fails CI
      - time the extracted runs first, keep scenarios short, split a deck that finishes last
-     - CPU time of every bench in the design notes; extracted runs *not covered yet*
+     - the extracted tt search timed first (1001 s) and one extracted mlmargin sample (21 s at
+       tt); CPU time of every bench of the clean-clone CI run of commit c6f9bf0 in the design notes,
+       CI wall time 55 minutes on 8 cores
    * - RV4
      - Power-down is set only while clk is low and after idle, which takes up to 12 cycles behind a
        full queue of slow keys and a pending write. A host that stops the clock earlier, or stops it

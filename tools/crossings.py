@@ -25,8 +25,9 @@ BENCHES = ["detff", "detff_setup", "sl_en", "row_logic", "out_stage", "write", "
 
 # Benches whose decks set no estimated wire load: the wire crossings do not apply
 NO_WIRE = {"pwr_ctrl": "no estimated wire load in this bench",
-           "t1st": "the row's loads are extracted; sl_en, row_logic and rowstop scale en_gen's wires",
-           "mlmargin": "the row's loads are extracted; sl_en, row_logic and rowstop scale en_gen's wires"}
+           "t1st": "the row's loads are extracted; sl_en and row_logic scale en_gen's wires",
+           "mlmargin": "the row's loads are extracted; sl_en and row_logic scale en_gen's wires",
+           "rowstop": "the row's loads are extracted; sl_en and row_logic scale en_gen's wires"}
 
 # Benches whose decks print intermediate figures: only these are tabled
 SHOWN = {"detff": r"^(tcq_|q_high_min|q_low_max|e_|stop_hold)", "detff_setup": r"^setup_",
