@@ -62,7 +62,9 @@ found no operating point, so ml_match_low and ml_miss_high stand on 98 of 100 sa
 above are the worst of those, all inside the limits), and drain_sleep_current reads 2.26 uA at
 ff_hot. They stand in `signoff/pending` with the model, the controller's bench and flow and their
 faults. That CI run took 3278 s (55 minutes) on 8 cores and ended SIGNOFF FAIL, because those three
-misses were not yet on the pending list.
+misses were not yet on the pending list. The clean-clone CI run of commit a711f62, with them listed,
+passed in 3102 s: SIGNOFF PASS for signoff/cam_array.toml and SIGNOFF OPEN for
+signoff/lamsearch.toml, with the same figures.
 
 ## Pins
 
