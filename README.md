@@ -64,7 +64,7 @@ ff_hot. They stand in `signoff/pending` with the model, the controller's bench a
 faults. That CI run took 3278 s (55 minutes) on 8 cores and ended SIGNOFF FAIL, because those three
 misses were not yet on the pending list. The clean-clone CI run of commit a711f62, with them listed,
 passed in 3102 s: SIGNOFF PASS for signoff/cam_array.toml and SIGNOFF OPEN for
-signoff/lamsearch.toml, with the same figures.
+signoff/lamsearch.toml (t1st, power and drain_sleep_current as in the table above; the other figures were not compared one by one).
 
 ## Pins
 
