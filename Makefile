@@ -40,8 +40,9 @@ check-generated:
 	@mkdir -p build
 	python3 tools/gen_core.py build/cam_core.spice
 	cmp build/cam_core.spice spice/cam_core.spice
-	python3 tools/gen_fixture.py build/macro.inc
+	python3 tools/gen_fixture.py build/macro.inc build/asleep.inc
 	cmp build/macro.inc benches/macro.inc
+	cmp build/asleep.inc benches/asleep.inc
 
 test: all test-ctrl test-bench test-macro test-tools signoff pending
 
@@ -72,24 +73,29 @@ clean:
 # Mismatch margins of the block benches: their rows with samples, run with 200 fixed-seed
 # samples at the rows' corners and recorded in doc/. signoff sim's exit status is not used,
 # because a sample beyond its limit is recorded; a sample that gave no value is listed on the
-# page and fails the record.
+# page and fails the record. Benches in MISMATCH_KEEP are not rerun: their rows are carried
+# from the committed page, which names the commit they come from.
 MISMATCH_CONFIG := signoff/lamsearch.toml
 MISMATCH_BENCHES ?= sl_en row_logic detff_setup
+MISMATCH_KEEP ?=
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 2
+MISMATCH_RUN := $(filter-out $(MISMATCH_KEEP),$(MISMATCH_BENCHES))
+MISMATCH_PAGE := doc/mismatch_$(MISMATCH_SAMPLES).rst
 
 .PHONY: mismatch
 mismatch:
 	python3 tools/mismatch_record.py --config $(MISMATCH_CONFIG) --samples $(MISMATCH_SAMPLES) --plan $(MISMATCH_BENCHES)
 	@mkdir -p build/signoff
-	@for bench in $(MISMATCH_BENCHES); do \
+	@for bench in $(MISMATCH_RUN); do \
 	  out=build/signoff/mismatch_$$bench; rm -rf $$out; \
 	  echo "signoff sim $$bench, $(MISMATCH_SAMPLES) samples, into $$out"; \
 	  signoff sim $(MISMATCH_CONFIG) $$bench --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $$out 2>&1 \
 	    | tee $$out.log; \
 	done
 	python3 tools/mismatch_record.py --config $(MISMATCH_CONFIG) --samples $(MISMATCH_SAMPLES) \
-	  --out doc/mismatch_$(MISMATCH_SAMPLES).rst $(foreach bench,$(MISMATCH_BENCHES),$(bench)=build/signoff/mismatch_$(bench))
+	  $(if $(MISMATCH_KEEP),--keep $(MISMATCH_PAGE) $(foreach bench,$(MISMATCH_KEEP),--kept $(bench))) \
+	  --out $(MISMATCH_PAGE) $(foreach bench,$(MISMATCH_RUN),$(bench)=build/signoff/mismatch_$(bench))
 
 # Block benches at the crossings of the specification's ranges, tabled in doc/crossings.rst
 CROSSING_JOBS ?= 4
@@ -105,5 +111,6 @@ inflight:
 	@mkdir -p build/study
 	cp signoff/lamsearch.toml $(INFLIGHT_CONFIG)
 	printf '\n[[bench]]\nname = "inflight_stop"\ndeck = "benches/study/inflight_stop.sp"\nminutes = 60\n' >> $(INFLIGHT_CONFIG)
-	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner ff_hot --at hold=1e-5 --out build/study/inflight_ff
-	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner fs_hot,tt --at hold=1e-3 -j 2 --out build/study/inflight_slow
+	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner ff_hot --at hold=1e-5 --out build/study/inflight_ff; fast=$$?; \
+	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner fs_hot,tt --at hold=1e-3 -j 2 --out build/study/inflight_slow; slow=$$?; \
+	test $$fast -eq 0 && test $$slow -eq 0

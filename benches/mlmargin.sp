@@ -8,9 +8,8 @@ vclk clk_src 0 pulse({vdd} 0 0.45n 50p 50p 2.7n 5n)
 vinit init_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
 * write the word, closed by the first clock fall, bit lines released at the next rise
-* The word line is already open at the operating point, so the cells and the chain nodes start
-* settled, as long after a write. Opened later, it would find the cells metastable and the chain
-* nodes partly discharged.
+* The word line is already open at the start, so the write holds the preset cells. Opened later,
+* it would find the cells metastable and the chain nodes partly discharged.
 vwle wle_src 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
 vwen wen_src 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0)
 
@@ -67,10 +66,28 @@ xlpre0 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xlpre1 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xlpre2 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
+* start from the written word, flip-flops cleared and ML1 precharged
+* The run starts with uic from these nodes and every other node at 0 V, which settles before the
+* first clock fall. The operating point search failed on a few mismatch draws, and its transient
+* fallback then stopped with a timestep too small.
+.ic v(vdd)={vdd} v(vbuf)={vdd} v(clk)={vdd} v(init)={vdd}
+.ic v(xrow.xb0.d)={vdd} v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)={vdd}
+.ic v(xrow.xb2.d)={vdd} v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)={vdd}
+.ic v(xrow.xb4.d)=0 v(xrow.xb4.db)={vdd} v(xrow.xb5.d)=0 v(xrow.xb5.db)={vdd}
+.ic v(xrow.xb6.d)=0 v(xrow.xb6.db)={vdd} v(xrow.xb7.d)=0 v(xrow.xb7.db)={vdd}
+.ic v(xrow.xb8.d)=0 v(xrow.xb8.db)={vdd} v(xrow.xb9.d)=0 v(xrow.xb9.db)={vdd}
+.ic v(xrow.xb10.d)=0 v(xrow.xb10.db)={vdd} v(xrow.xb11.d)=0 v(xrow.xb11.db)={vdd}
+.ic v(xrow.xb12.d)=0 v(xrow.xb12.db)={vdd} v(xrow.xb13.d)=0 v(xrow.xb13.db)={vdd}
+.ic v(xrow.xb14.d)=0 v(xrow.xb14.db)={vdd} v(xrow.xb15.d)=0 v(xrow.xb15.db)={vdd}
+.ic v(xcap.xcap.a)={vdd} v(xcap.xcap.b)={vdd} v(xcap.xcap.an)=0 v(xcap.xcap.bn)=0 v(mlr1)=0
+.ic v(xprech.xff1.a)={vdd} v(xprech.xff1.b)={vdd} v(xprech.xff1.an)=0 v(xprech.xff1.bn)=0 v(ff1)=0
+.ic v(xprech.xff2.a)={vdd} v(xprech.xff2.b)={vdd} v(xprech.xff2.an)=0 v(xprech.xff2.bn)=0 v(ff2)=0
+.ic v(xrow.ml1)={vdd} v(ml1s)=0 v(xrow.n2)=0 v(xrow.n1)=0 v(xrow.n0)=0
+
 .save v(clk) v(xrow.ml1) v(mlr1) v(pre_n)
 * A 20 ps step bound moved miss_frac by 1e-4 against 5 ps, in 60 % of the time.
 .param tmax=20p
-.tran 5p 15.55n 0 {tmax}
+.tran 5p 15.55n 0 {tmax} uic
 
 * match at its capturing edge, lowest miss level through its capturing edge
 .meas tran ml_match find v(xrow.ml1) when v(clk)={0.5*vdd} fall=1 td=4n

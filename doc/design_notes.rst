@@ -276,6 +276,40 @@ settled. The plan's budgets of 0.35 ns for the line and 0.45 ns for en are met o
 line settles at 0.73 ns and en rises at 0.94 ns at ss_cold, which leaves the local evaluation
 1.3 ns of a 2.25 ns transition against its 1.4 ns budget plus sense.
 
+Transition budget, measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan budgets one 2.25 ns transition (45 % duty at 200 MHz) at ss_cold. The table gives what the
+CI decks print for it at ss_cold and ff_hot, without mismatch (``signoff sim --samples 0`` of t1st on
+the extracted row, and of row_logic and detff_setup, on the commit that brought this table). Times
+are in ns after the clock edge at the row's clock pin unless the line says otherwise. The capturing
+edge is taken 2.25 ns after the launching one, the source's high phase.
+
+================================================ ======= ======= ====== =============================
+step                                             budget  ss_cold ff_hot printed as
+================================================ ======= ======= ====== =============================
+edge to SL0 at 0.9 VDD                           0.35    0.69    0.32   t1st.sl_ns
+edge to SL0 at mid-rail                                  0.64    0.29   t1st.tsl_bit0 - tclk
+T1st, SL0 mid-rail to ML1 at 0.1 VDD             1.0     0.91    0.40   t1st.t1st_ns (limit 1.2)
+edge to ML1 at 0.1 VDD                                   1.56    0.69   t1st.tml_bit0 - tclk
+DETFF setup at the row clock pin                 0.4     0.09    0.04   detff_setup.setup_ps
+ML1 slack at the capturing edge, after setup     above 0 0.60    1.52   2.25 less the two lines above
+edge to en rising                                0.45    0.95    0.44   t1st.en_ns
+en to the slowest local sense                    1.5     1.37    0.49   row_logic.t_en_sense_ns
+slowest local sense ahead of the foot's turn-off above 0 0.42    1.53   row_logic.window_slack_ns
+match slack at its capturing edge                above 0 1.81    2.24   row_logic.match_slack_ns
+en to pre_n falling                                      0.14    0.06   row_logic.t_en_pre
+en to ML1 precharged to 0.9 VDD                  1.0     0.35    0.17   row_logic.t_en_ml1_90
+en to lml2 precharged to 0.9 VDD                 1.0     0.40    0.20   row_logic.t_en_lml2_90
+================================================ ======= ======= ====== =============================
+
+At ss_cold the launch takes twice its budget: SL0 settles at 0.69 ns and en rises at 0.95 ns, where
+the plan gives 0.35 and 0.45 ns. The later steps are faster than budgeted, so every slack stays
+positive at 200 MHz, the thinnest being the local window's 0.42 ns. A faster clock shortens the
+transition and these slacks by the same amount, so at 250 MHz (1.8 ns high phase at 45 % duty) the
+local window would close 0.03 ns before the slowest local sense at ss_cold. The next speed step has
+to start at the search-line drivers and en.
+
 Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
 five rail levels), so with the controller's estimated 5 pF the header charges about 7.1 pF.
 
@@ -516,10 +550,28 @@ tt           187.0 / 187.1 us             185.2 / 185.8 us
 fs_hot       no trip in 1 ms              no trip in 1 ms
 ============ ============================ ===============================
 
-These times are from the schematic row. The rerun on the extracted row (``make inflight`` on
-commit c6f9bf0) stopped at ff_hot with a timestep too small 1.75 us into the stop, at the clock
-buffer's internal node, and make ended there, so tt and fs_hot were not run. The 1 us rule below
-therefore rests on the schematic figures until that deck runs on the extracted row.
+These times are from the schematic row. On the extracted row (``make inflight`` of the commit that
+brought this table, its signoff sim commands run one by one) the deck first stopped at ff_hot with a
+timestep too small: in ML1's trip Newton stopped converging on the clock buffer's inner node, a few
+microvolts from ground, with the KLU solver. The study deck now solves with Sparse 1.3 and bounds
+its step to hold/20000 (0.5 ns in a 10 us stop, 50 ns in a 1 ms stop).
+
+============ ============================ =============================== ==============
+corner       ML1 trips (clock high / low)  local match lost (high / low)   analysis time
+============ ============================ =============================== ==============
+ff_hot       1.75 / 1.75 us               3.74 / 3.72 us                  1077 s
+tt           181.9 / 181.5 us             281.3 / 280.3 us                1019 s
+fs_hot       no trip in 1 ms              no trip in 1 ms                 1137 s
+============ ============================ =============================== ==============
+
+At tt the deck's own local-match times equal its ML1 times, because a step of a few ns across ML1's
+trip pulls the local lines with it. The tt row above takes them from a run of the same deck by
+hand with the step bounded to 0.5 ns around each ML1 trip (1474 s), whose ML1 times agree with the
+deck's within 0.05 us; it shows mlr1 still high and lml0 at 0.42 V when ML1 trips. At ff_hot a
+1 ns bound moves the figures by less than 1 ns, and at fs_hot ML1 ends each 1 ms stop at 35 mV and
+lml0 at 160 mV, with mlr1 and match captured right after both stops. ML1 trips about 5 % earlier on
+the extracted row than on the schematic, and the local lines hold longer, so ML1 gives way first at
+every corner.
 
 ML1 gives way first. Its sense then reads a miss, so mlr1 stays 0, the word is never precharged and
 its next search can come out wrong as well. A hold device on each line (an NMOS gated by the line's
@@ -549,22 +601,64 @@ ff_hot, CI of 3cf296f   10 of 10       0          1.49 uA, clock stopped   865 s
 tt, sim of c6f9bf0      10 of 10       0          1.19 uA, clock stopped   859 s
 ss_cold, CI of c6f9bf0  10 of 10       0          not a row there          894 s
 ff_hot, CI of c6f9bf0   10 of 10       0          2.26 uA, clock stopped   976 s
+ff_hot, settled run     10 of 10       0          1.137 uA, 3 us carried   1140 s wall in all
 ======================= ============== ========== ======================== ================
 
-The two ``signoff sim`` runs were made while the drain deck of commit fe90c19 was written, on the
-same cells as the CI runs. ff_hot is the specification's sleep-current corner, so the row
-drain_sleep_current is judged there: 1.49 uA against 2 uA, above the 1.24 uA of the sleep deck,
-whose stored words differ. That scenario drains in 8 cycles. The wake deck now releases sleep
-100 ps after a rising edge, 100 ps after a falling edge and 100 ps before a rising edge, with 16
-searches, one for each stored word. In the CI run of commit 3cf296f all 16 came right at every
-corner and the first answer came 3.61 to 3.73 cycles after the release.
+The settled run is the ``signoff sim`` run of the next section, whose post script carries the
+drained state into 3 us asleep. The two earlier ``signoff sim`` runs were made while the drain deck
+of commit fe90c19 was written, on the same cells as the CI runs. ff_hot is the specification's
+sleep-current corner, so the row drain_sleep_current is judged there: 1.49 uA against 2 uA, above
+the 1.24 uA of the sleep deck, whose stored words differ. That scenario drains in 8 cycles. The wake
+deck now releases sleep 100 ps after a rising edge, 100 ps after a falling edge and 100 ps before a
+rising edge, with 16 searches, one for each stored word. In the CI run of commit 3cf296f all 16 came
+right at every corner and the first answer came 3.61 to 3.73 cycles after the release.
 
 With the extracted array (commit c6f9bf0) the drain deck's current asleep rose to 1.19 uA at tt and
-2.26 uA at ff_hot, over the 2 uA limit, while the sleep deck reads 1.42 uA at ff_hot and the array
-alone leaks 0.05 uA there (extracted and schematic alike, idle array deck at ff_hot). Both decks
-average over a window of 12 to 20 ns that starts soon after power-down is set, so the charge of the
-extracted always-on lines still settling is the first suspect; it is not yet traced, and the row
-stands in ``signoff/pending``.
+2.26 uA at ff_hot, over the 2 uA limit. That figure was averaged 10 to 22 ns after power-down,
+while the array's compare nodes and the extracted always-on lines were still moving, and the sleep
+deck of that commit averaged its first 20 ns in power-down in the same way.
+
+Settled sleep current
+~~~~~~~~~~~~~~~~~~~~~
+
+Both sleep figures are now settled ones. Each is averaged over the last 0.5 us of at least 2 us
+asleep and printed beside the same average 1 us earlier, and the project rows sleep_settled and
+drain_settled hold the change between the two to 5 % at ff_hot.
+
+The sleep deck (``benches/sleep.sp``) holds the macro asleep without the co-simulation: the
+fixture ``benches/asleep.inc`` drives sleep high, idle high and every other controller output low,
+and the run starts from the stored words with every other node at 0 V. The clock stays low for
+3 us, except for two bursts of ten 200 MHz cycles at the pin that start at 2 and 3 us. The stopped
+figure is the average over the 0.5 us before each burst, and the running figure is the average
+over the last six cycles of each burst. A clock that runs through the whole stop bounds every step
+of the run: the same macro with a clock running for 2.5 us took 4,369 s of analysis and read
+1.1446 and 1.1414 uA at 1 and 2 us, close to the bursts' 1.1421 uA at 2 us. Once asleep, the clock
+reaches only the pin buffer and the clock block ahead of the gate, so a burst's tenth cycle draws
+the same charge as a cycle of a clock that never stopped. sleep_current is the higher of the two
+states.
+
+The drain deck keeps its co-simulation, whose 45 ps step bound costs about 2.2 s of analysis a ns
+even with the macro quiet (300 ns of the macro asleep at that bound passed 660 s), so a stop of
+microseconds inside it is out of reach. Instead, its control block stops the run at 86 ns, asleep
+with the clock stopped low for 21 ns, writes every node voltage (``wrnodev``) and resumes the
+scenario. After the run, ``benches/drain_asleep.py`` (the bench's post script) carries the
+voltages of every node inside the core and on its pins into the same held-asleep fixture, on the
+drain run's models, corner and cells, and runs it for 3 us with the clock stopped low. The drain
+deck still prints its old window average as i_window_ua.
+
+``signoff sim`` at ff_hot on the extracted array, this change:
+
+================================= ============ ============ ========== ==================
+run                               1 us earlier settled      change     analysis time
+================================= ============ ============ ========== ==================
+sleep, clock stopped              1.1404 uA    1.1385 uA    0.17 %     539 s (whole deck)
+sleep, 200 MHz at the pin         1.1421 uA    1.1410 uA    0.10 %     with the above
+drain, carried into 3 us asleep   1.1380 uA    1.1374 uA    0.05 %     31 s after the drain
+================================= ============ ============ ========== ==================
+
+So the 2.26 uA of the drain's window was charge still settling. The drained macro settles to the
+same 1.14 uA as the macro held asleep, 57 % of the 2 uA limit, and a running clock adds about
+2.5 nA. VDDV stays below 42 uV in every run.
 
 Design failures
 ---------------
@@ -783,6 +877,26 @@ The array's operating point at ss_cold
    t1st_array's operating point failed at ss_cold on compare nodes that only leakage holds while
    their search lines idle. The deck now has the 1 TOhm shunt that the row decks use.
 
+Sleep current read before it settled
+   The sleep and drain decks averaged their current 10 to 30 ns after power-down, and the drain
+   deck read 2.26 uA at ff_hot on the extracted array. Cause: the compare nodes and the extracted
+   always-on lines take microseconds to settle after the rail is clamped. Fix: every sleep figure is
+   averaged late in at least 2 us asleep beside the same average 1 us earlier (Settled sleep current
+   above); the drain's node voltages are carried into a settled run.
+
+Mismatch draws without an operating point
+   Two of the 100 mlmargin runs on the extracted row (tt sample 1, ss_cold sample 5) and four of 200
+   row_logic samples at ss_cold (9, 52, 110, 160) found no operating point, and the transient that
+   ngspice falls back to stopped with a timestep too small. Cause: nodes that only leakage holds,
+   as above. Fix: both decks start with ``uic`` from the written word, cleared flip-flops, ML1 and
+   the local lines precharged and the idle second-segment lines at their key, so no operating point
+   is searched; device order and seeds are unchanged, so every sample keeps its draw (tt sample 2
+   gives miss_frac 0.885171 before and 0.885167 after). row_logic also holds each second-segment
+   chain node to its local line until 7 ns. Charged from 0 V through the chain, these nodes would
+   still sit 0.2 V low at the first search and the local senses would gain 22 ps. Held at the
+   line, the senses lose 36 ps at ss_cold against the settled level of the old operating point,
+   which is the safe side, so window_slack_ns reads about 36 ps lower than before.
+
 CPU time
 --------
 
@@ -816,3 +930,9 @@ the lines' capacitance is spread over fewer estimated loads. The runs took 24,28
 time together, and the CI run 3278 s (55 minutes) in all, with the faults check taking 106 s. The
 seventeen whole-macro runs set the wall time. CI meets the 100-minute bound on 8 cores but not the
 30-minute aim, and on 2 cores the same runs would need about 3.5 hours. DR10 stays open.
+
+Three benches have changed since, timed with ``signoff sim`` on single runs. The sleep deck now
+runs 3.05 us held asleep, two bursts of the clock included, in 539 s of analysis at ff_hot. The
+drain deck's post script adds a settled run of 31 s at each of its corners. mlmargin starts from
+``uic`` and takes 18 to 32 s a sample, and row_logic 61 to 88 s. None of them outlasts a
+whole-macro search run, so the wall time is still set by the search, hazard and wake runs.

@@ -191,7 +191,7 @@ covers it.
      - breaks the exact-answer requirement whenever the clock stops
      - every DETFF latch has a clocked keeper, so idle stops of any length are safe; with a search in
        flight the README limits a stop to 1 us, because ML1 of a matched word trips its sense after
-       1.84 us at ff_hot (no trip in 1 ms at fs_hot, 187 us at tt)
+       1.75 us at ff_hot on the extracted row (no trip in 1 ms at fs_hot, 182 us at tt)
      - DETFF deck, 10 us stops in each phase, every corner (row detff_stop_hold); rowstop, 10 us stops
        with the row idle and then searches, every corner (row rowstop_errors); in-flight study deck
        at ff_hot, fs_hot and tt (design notes)
@@ -221,3 +221,54 @@ covers it.
      - both added to the transistor runs
      - wake (release 100 ps after a falling edge), drain (a sleep request withdrawn with two searches
        in flight)
+
+A review of the drawn core as built, with the clean-clone CI run of commit 88416b1, found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RD1
+     - Both sleep figures were read before the macro settled: the sleep deck averaged its first
+       20 ns in power-down and the drain deck 10 to 22 ns after it, while the compare nodes and the
+       extracted always-on lines were still moving. drain_sleep_current read 2.26 uA at ff_hot.
+     - sleep_current and the drain row judged on a transient
+     - every sleep figure is averaged late in at least 2 us asleep and printed beside the same
+       average 1 us earlier; the sleep deck covers the clock stopped and running at 200 MHz at the
+       pin and reports the higher; the drain deck writes its node voltages asleep and its post
+       script carries them into 3 us held asleep
+     - sleep and drain at ff_hot, rows sleep_current, drain_sleep_current, sleep_settled and
+       drain_settled (5 % at most); settled 1.141 and 1.137 uA in the design notes
+   * - RD2
+     - Two of 100 mlmargin runs and four of 200 row_logic samples at ss_cold found no operating
+       point, and their transient fallback stopped, so ml_match_low and ml_miss_high were judged on
+       98 runs.
+     - two binding rows judged on part of their samples
+     - mlmargin and row_logic start with ``uic`` from the written word and the cleared flip-flops,
+       with the same seeds and device order; row_logic holds the chain nodes at their local line
+       until the first search, which reads 36 ps late against the old start
+     - mlmargin, 100 of 100 runs in CI; the four row_logic samples run by hand; ``make mismatch``
+       (Mismatch margins, 200 samples)
+   * - RD3
+     - The rule that a clock stop with a search in flight ends within 1 us rested on the schematic
+       row: the study deck stopped at ff_hot on the extracted row with a timestep too small, and tt
+       and fs_hot were not run.
+     - the README's rule unproven on the drawn row
+     - the study deck solves with Sparse 1.3 in place of KLU and bounds its step to hold/20000;
+       ML1 trips after 1.75 us at ff_hot (1.84 us on the schematic), so the 1 us rule stands
+     - ``make inflight`` at ff_hot, tt and fs_hot on the extracted row, tabled in the design notes
+       (tt's local-match time from a finer run by hand)
+   * - RD4
+     - The launch of a transition takes twice its budget at ss_cold (SL0 settled at 0.69 ns, en at
+       0.95 ns), so a faster clock would first break the local window.
+     - none at 400 Msearch/s; bounds the next speed step
+     - the measured budget of one transition at ss_cold and ff_hot is tabled from the CI decks'
+       prints; no circuit change
+     - t1st, row_logic and detff_setup without mismatch, design notes (Transition budget,
+       measured)

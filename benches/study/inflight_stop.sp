@@ -86,7 +86,17 @@ cmatch match 0 5f
 * Truncation error at trtol=1: at the default of 7 a 5 ns step across ML1's trip flipped the
 * local lines with it.
 .options trtol=1
-.param tmax={hold/2000}
+
+* Solve with Sparse 1.3 in place of KLU. With KLU, Newton stopped converging on the clock
+* buffer's inner node, a few microvolts from ground, in ML1's trip on the extracted row, and
+* the step shrank to nothing: at ff_hot with a 5 ns bound and at tt with a 50 ns bound.
+.options sparse
+
+* Bound the step to hold/20000, 0.5 ns in a 10 us stop and 50 ns in a 1 ms stop. At ff_hot the
+* figures then agree with a 1 ns bound within 1 ns. In a 1 ms stop a step of a few ns still
+* crosses ML1's trip at tt and trips the local match with it; only steps of 0.5 ns or less
+* through ML1's trip gave the local lines their own, later, time.
+.param tmax={hold/20000}
 .tran 5p {e2+2.5n} 0 {tmax}
 
 * time from the edge that starts each stop to the sense of ML1 and the local match tripping;

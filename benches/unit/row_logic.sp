@@ -19,9 +19,8 @@ vinit init_src 0 pwl(0 {vdd} 3.8n {vdd} 3.85n 0)
 xbinit init init_src vbuf 0 sg13g2_buf_1
 
 * write the word, closed by the first clock fall, bit lines released at the next rise
-* The word line is already open at the operating point, so the cells and the chain nodes start
-* settled, as long after a write. Opened at 2.725 ns instead, it finds the cells metastable, and
-* the second-segment chain nodes are still 0.2 V low at search 1, so the local senses gain 12 ps.
+* The word line is already open at the start, so the write holds the preset cells. Opened at
+* 2.725 ns instead, it finds the cells metastable.
 vwle wle_src 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
 vwen wen_src 0 pwl(0 {vdd} 2.7n {vdd} 2.75n 0)
 
@@ -130,19 +129,67 @@ bforce2 0 lml2 i='(time > 25.2n ? 1 : 0)*(v(ramp) - v(lml2))'
 vlate late 0 pwl(0 0 25n 0 25.05n {vdd})
 bmraw mraw_seen 0 v='max(v(mraw), v(late))'
 
-* A shunt of 1 TOhm on every node keeps the operating point of nodes that only leakage holds
+* hold the chain nodes precharged until search 1
+* Each second-segment chain node above a missed ground-end bit is forced through 1 ohm to its
+* local line until 7 ns. Charged through the chain from 0 V, they would still be 0.2 V below
+* their settled level at search 1 and the local senses would gain 22 ps; held at the line's
+* level, the senses lose 36 ps against the settled level at ss_cold, on the safe side.
+bhold0_0 0 xrow.ln0_0 i='(time < 7n ? 1 : 0)*(v(lml0) - v(xrow.ln0_0))'
+bhold0_1 0 xrow.ln0_1 i='(time < 7n ? 1 : 0)*(v(lml0) - v(xrow.ln0_1))'
+bhold0_2 0 xrow.ln0_2 i='(time < 7n ? 1 : 0)*(v(lml0) - v(xrow.ln0_2))'
+bhold1_0 0 xrow.ln1_0 i='(time < 7n ? 1 : 0)*(v(lml1) - v(xrow.ln1_0))'
+bhold1_1 0 xrow.ln1_1 i='(time < 7n ? 1 : 0)*(v(lml1) - v(xrow.ln1_1))'
+bhold1_2 0 xrow.ln1_2 i='(time < 7n ? 1 : 0)*(v(lml1) - v(xrow.ln1_2))'
+bhold2_0 0 xrow.ln2_0 i='(time < 7n ? 1 : 0)*(v(lml2) - v(xrow.ln2_0))'
+bhold2_1 0 xrow.ln2_1 i='(time < 7n ? 1 : 0)*(v(lml2) - v(xrow.ln2_1))'
+bhold2_2 0 xrow.ln2_2 i='(time < 7n ? 1 : 0)*(v(lml2) - v(xrow.ln2_2))'
+
+* start from the written word, flip-flops cleared, lines at key 0 and match lines precharged
+* The run starts with uic from these nodes and every other node at 0 V, which settles before the
+* first clock fall. The operating point search failed on a few mismatch draws, and its transient
+* fallback then stopped with a timestep too small.
+.ic v(xrow.xb0.d)={vdd} v(xrow.xb0.db)=0 v(xrow.xb1.d)=0 v(xrow.xb1.db)={vdd}
+.ic v(xrow.xb2.d)={vdd} v(xrow.xb2.db)=0 v(xrow.xb3.d)=0 v(xrow.xb3.db)={vdd}
+.ic v(xrow.xb4.d)={vdd} v(xrow.xb4.db)=0 v(xrow.xb5.d)=0 v(xrow.xb5.db)={vdd}
+.ic v(xrow.xb6.d)={vdd} v(xrow.xb6.db)=0 v(xrow.xb7.d)=0 v(xrow.xb7.db)={vdd}
+.ic v(xrow.xb8.d)={vdd} v(xrow.xb8.db)=0 v(xrow.xb9.d)=0 v(xrow.xb9.db)={vdd}
+.ic v(xrow.xb10.d)={vdd} v(xrow.xb10.db)=0 v(xrow.xb11.d)=0 v(xrow.xb11.db)={vdd}
+.ic v(xrow.xb12.d)={vdd} v(xrow.xb12.db)=0 v(xrow.xb13.d)=0 v(xrow.xb13.db)={vdd}
+.ic v(xrow.xb14.d)={vdd} v(xrow.xb14.db)=0 v(xrow.xb15.d)=0 v(xrow.xb15.db)={vdd}
+.ic v(xfirst.xcap.a)={vdd} v(xfirst.xcap.b)={vdd} v(xfirst.xcap.an)=0 v(xfirst.xcap.bn)=0 v(mlr1)=0
+.ic v(xprech.xff1.a)={vdd} v(xprech.xff1.b)={vdd} v(xprech.xff1.an)=0 v(xprech.xff1.bn)=0 v(ff1)=0
+.ic v(xprech.xff2.a)={vdd} v(xprech.xff2.b)={vdd} v(xprech.xff2.an)=0 v(xprech.xff2.bn)=0 v(ff2)=0
+.ic v(xmatch.xout.a)={vdd} v(xmatch.xout.b)={vdd} v(xmatch.xout.an)=0 v(xmatch.xout.bn)=0 v(match)=0
+.ic v(vdd)={vdd} v(vbuf)={vdd} v(clk)={vdd} v(init)={vdd}
+.ic v(xrow.ml1)={vdd} v(ml1s)=0 v(xrow.n2)=0 v(xrow.n1)=0 v(xrow.n0)=0
+.ic v(lml0)={vdd} v(lml1)={vdd} v(lml2)={vdd}
+.ic v(sl4)=0 v(slb4)={vdd} v(xrow.xb4.b)=0 v(xsl4.slx)={vdd} v(xsl4.slbx)=0
+.ic v(sl5)=0 v(slb5)={vdd} v(xrow.xb5.b)={vdd} v(xsl5.slx)={vdd} v(xsl5.slbx)=0
+.ic v(sl6)={vdd} v(slb6)=0 v(xrow.xb6.b)={vdd} v(xsl6.slx)=0 v(xsl6.slbx)={vdd}
+.ic v(sl7)=0 v(slb7)={vdd} v(xrow.xb7.b)={vdd} v(xsl7.slx)={vdd} v(xsl7.slbx)=0
+.ic v(sl8)=0 v(slb8)={vdd} v(xrow.xb8.b)=0 v(xsl8.slx)={vdd} v(xsl8.slbx)=0
+.ic v(sl9)=0 v(slb9)={vdd} v(xrow.xb9.b)={vdd} v(xsl9.slx)={vdd} v(xsl9.slbx)=0
+.ic v(sl10)={vdd} v(slb10)=0 v(xrow.xb10.b)={vdd} v(xsl10.slx)=0 v(xsl10.slbx)={vdd}
+.ic v(sl11)=0 v(slb11)={vdd} v(xrow.xb11.b)={vdd} v(xsl11.slx)={vdd} v(xsl11.slbx)=0
+.ic v(sl12)=0 v(slb12)={vdd} v(xrow.xb12.b)=0 v(xsl12.slx)={vdd} v(xsl12.slbx)=0
+.ic v(sl13)=0 v(slb13)={vdd} v(xrow.xb13.b)={vdd} v(xsl13.slx)={vdd} v(xsl13.slbx)=0
+.ic v(sl14)={vdd} v(slb14)=0 v(xrow.xb14.b)={vdd} v(xsl14.slx)=0 v(xsl14.slbx)={vdd}
+.ic v(sl15)=0 v(slb15)={vdd} v(xrow.xb15.b)={vdd} v(xsl15.slx)={vdd} v(xsl15.slbx)=0
+
+* A shunt of 1 TOhm on every node gives the nodes that only leakage holds a path to ground
 .options rshunt=1e12
-.tran 5p 28.4n 0 20p
+.tran 5p 28.4n 0 20p uic
 
 * edges: search 1 evaluates in 7.725 to 9.975 ns and is captured at 12.725 ns
+* Clock edges are counted from 0.3 ns: the clock dips and recovers while the start settles.
 .meas tran ml1_capture find v(mlr1) at=9.5n
-.meas tran t_en trig v(clk) val={vdd/2} rise=2 targ v(en) val={vdd/2} rise=1 td=7.8n
-.meas tran t_sense0 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense0) val={vdd/2} rise=1 td=7.8n
-.meas tran t_sense1 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense1) val={vdd/2} rise=1 td=7.8n
-.meas tran t_sense2 trig v(clk) val={vdd/2} rise=2 targ v(xmatch.sense2) val={vdd/2} rise=1 td=7.8n
-.meas tran t_close trig v(clk) val={vdd/2} rise=2 targ v(win) val={vdd/2} fall=1 td=9.9n
-.meas tran t_mraw trig v(clk) val={vdd/2} rise=2 targ v(mraw_seen) val={vdd/2} rise=1 td=9.9n
-.meas tran t_capture trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} rise=3
+.meas tran t_en trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(en) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense0 trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(xmatch.sense0) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense1 trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(xmatch.sense1) val={vdd/2} rise=1 td=7.8n
+.meas tran t_sense2 trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(xmatch.sense2) val={vdd/2} rise=1 td=7.8n
+.meas tran t_close trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(win) val={vdd/2} fall=1 td=9.9n
+.meas tran t_mraw trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(mraw_seen) val={vdd/2} rise=1 td=9.9n
+.meas tran t_capture trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(clk) val={vdd/2} td=0.3n rise=3
 .meas tran match_first find v(match) at=13.5n
 
 * local evaluation from en, the slowest of the three lines, in ns

@@ -90,6 +90,22 @@ with tempfile.TemporaryDirectory() as temp:
         check(f"greatest of a max row, {order}",
               record.summarize(late, "ss_cold", 3, values_read)["worst"] == 4 - worst)
 
+    # rows of a bench not rerun are carried from an earlier page
+    earlier = temp / "earlier.rst"
+    earlier.write_text(record.render(config, 3, results))
+    kept = record.read_kept(earlier, config, ["demo"])
+    check("every row and corner of the kept bench found",
+          sorted((row["name"], corner) for _, row, corner, *_ in kept)
+          == [("late", "ss_cold"), ("slack", "ff_hot"), ("slack", "tt")])
+    carried = record.render(config, 3, [], kept, "commit abc1234")
+    check("carried page names the commit", "as committed in commit abc1234" in carried)
+    check("carried page keeps each summary line and section",
+          '"0.125 (sample 2)"' in carried and "Samples beyond the limit (2): 2, 3." in carried
+          and '"1", "0.05", "-0.02", "-0.01"' in carried and carried.count("slack at tt\n----------") == 1)
+    refused("a kept bench missing from the page", lambda: record.read_kept(earlier, config, ["other"]))
+    (temp / "cut.rst").write_text(earlier.read_text().split("slack at ff_hot")[0])
+    refused("a kept row without its section", lambda: record.read_kept(temp / "cut.rst", config, ["demo"]))
+
     # missing and garbled input
     refused("a missing run folder", lambda: record.read_values(temp / "none"))
     refused("a bench with no row with samples", lambda: record.load_rows(config, "absent"))
