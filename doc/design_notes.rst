@@ -474,26 +474,31 @@ fixed-seed samples in CI at the corner where it is tightest:
 In the clean-clone CI run of commit 3cf296f their worst samples were 0.083 ns (en_after_lines),
 0.539 ns (local_window), 1.797 ns (local_match_slack), 0.262 VDD (local_share) and 109.4 ps
 (detff_setup), all inside their limits. ``make mismatch`` runs the same rows with 200 samples and
-writes ``doc/mismatch_200.rst``. From its
-run on the circuits of commit ab22b35 (schematic):
+writes the page Mismatch margins, 200 samples. Its first run was on the circuits of commit ab22b35
+(schematic). Since then the row benches have moved onto the extracted array and row_logic starts
+from ``uic`` (Mismatch draws without an operating point, below), so row_logic was rerun on commit
+2240bc0 (``make mismatch MISMATCH_KEEP="sl_en detff_setup"``, 6 jobs, 100 minutes) and the rows of
+sl_en and detff_setup were carried from the first run:
 
 =================== ========= ============ ========= ========= ================== ========= ========
 row                 corner    limit        worst     mean      sigma              beyond    no value
 =================== ========= ============ ========= ========= ================== ========= ========
 en_after_lines      ff_hot    >= 0 ns      0.079 ns  0.088 ns  0.0034 ns          0 of 200  0
-local_window        ss_cold   >= 0 ns      0.492 ns  0.613 ns  0.044 ns           0 of 200  4
-local_match_slack   ss_cold   >= 0 ns      1.772 ns  1.809 ns  0.014 ns           0 of 200  4
-local_share         ff_hot    >= 0 VDD     0.235     0.273     0.015              0 of 200  0
+local_window        ss_cold   >= 0 ns      0.225 ns  0.407 ns  0.056 ns           0 of 200  0
+local_match_slack   ss_cold   >= 0 ns      1.767 ns  1.809 ns  0.015 ns           0 of 200  0
+local_share         ff_hot    >= 0 VDD     0.223     0.261     0.013              0 of 200  0
 detff_setup         ss_cold   <= 150 ps    121.9 ps  97.9 ps   7.7 ps             0 of 200  0
 =================== ========= ============ ========= ========= ================== ========= ========
 
-No sample that gave a value is beyond its limit. en's margin is the thinnest in absolute terms:
-its worst sample keeps 0.079 ns, and its mean lies 26 sigma from zero. Four of the 200 samples at
-ss_cold (9, 52, 110 and 160) found no operating point in the row_logic deck (gmin and source
-stepping and the transient start all failed, with a singular matrix at a cell's pull-up), so the
-two ss_cold rows are recorded on 196 samples; sample 9, rerun with 50 gmin steps, 50 source steps
-or 1000 iterations, still failed. The page lists them, ``make mismatch`` fails on them, and they
-stand in ``signoff/pending``. The three ss_cold samples of CI converge.
+No sample is beyond its limit and every sample gave a value, the four ss_cold samples (9, 52, 110
+and 160) that found no operating point in the first run among them. The local window is the
+thinnest at ss_cold: its worst sample keeps 0.225 ns and its mean lies 7 sigma from zero. Its mean
+fell from 0.613 ns in the first run. The three CI samples of commit c6f9bf0, which put the row on
+the extracted array and rewrote the deck, already read 0.44 ns at worst, and the held start of the
+chain nodes takes 36 ps more. en's margin
+is the thinnest in absolute terms, 0.079 ns, but its record is from the schematic array of the first
+run: sl_en now simulates the extracted replica columns, and its 200 samples have not been rerun
+there (4 samples a CI run).
 
 Clock stop and sleep
 --------------------
@@ -658,7 +663,10 @@ drain, carried into 3 us asleep   1.1380 uA    1.1374 uA    0.05 %     31 s afte
 
 So the 2.26 uA of the drain's window was charge still settling. The drained macro settles to the
 same 1.14 uA as the macro held asleep, 57 % of the 2 uA limit, and a running clock adds about
-2.5 nA. VDDV stays below 42 uV in every run.
+2.5 nA. VDDV stays below 42 uV in every run. At ss_cold the drain's settled run (``signoff sim`` of
+commit 2240bc0) reads 0.0040 uA, still falling from 0.0056 uA a microsecond earlier: at -40 C the
+leakage that settles the floating nodes is too small to finish within 3 us, so the settle rows are
+judged at ff_hot, the specification's sleep-current corner, where the current is largest.
 
 Design failures
 ---------------
