@@ -943,4 +943,5 @@ Three benches have changed since, timed with ``signoff sim`` on single runs. The
 runs 3.05 us held asleep, two bursts of the clock included, in 539 s of analysis at ff_hot. The
 drain deck's post script adds a settled run of 31 s at each of its corners. mlmargin starts from
 ``uic`` and takes 18 to 32 s a sample, and row_logic 61 to 88 s. None of them outlasts a
-whole-macro search run, so the wall time is still set by the search, hazard and wake runs.
+whole-macro search run, so the wall time is still set by the search, hazard and wake runs. The clean-clone
+CI run of commit 2375a73 took 3704 s (62 minutes) on 8 cores, the faults check 117 s of it.

@@ -13,14 +13,13 @@ has a power-down mode that keeps the stored words.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c6f9bf0 (`signoff run` of both
+The figures below come from the clean-clone CI run of commit 2375a73 (`signoff run` of both
 configurations). Every bench that holds the array simulates the extracted layout of cam_row and
 cam_array (transistors with drawn junctions and extracted capacitance); the blocks around it are
 schematics with estimated wire loads, and the controller acts through d_cosim. signoff's own table
 labels these rows "on the schematic" because their benches also hold those schematic blocks. The
 search bench runs at 45 % clock duty and the hazard bench at 55 %, so the short 2.25 ns transition
-occurs in both. Rows marked "project" are the project's own. Figures marked (!) miss their limit and
-stand in `signoff/pending`.
+occurs in both. Rows marked "project" are the project's own. Every row shown is met.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -31,40 +30,40 @@ stand in `signoff/pending`.
 | search_slow (keys) | 4 | 4 | 4 | 4 | 4 | 4 |
 | t1st (ns) | 1.2 at most | 0.502 | 0.912 | 0.403 | 0.814 | 0.421 |
 | t1st_array (ns, signoff/cam_array.toml) | 1.2 at most | 0.407 | 0.491 | 0.334 | 0.496 | 0.368 |
-| ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 1.2e-5 (!) | 6.1e-5 (!) | 3.6e-5 | 1.5e-5 | 1.4e-5 |
-| ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.872 (!) | 0.908 (!) | 0.838 | 0.916 | 0.785 |
+| ml_match_low (VDD, worst of 20 samples) | 0.25 at most | 1.5e-5 | 6.1e-5 | 3.6e-5 | 1.4e-5 | 1.4e-5 |
+| ml_miss_high (VDD, worst of 20 samples) | 0.75 or more | 0.872 | 0.908 | 0.838 | 0.916 | 0.785 |
 | power (mW, controller excluded) | 1.0 at most | 0.845 | | | | |
 | wake_cycles | 4 at most | 3.643 | 3.732 | 3.610 | 3.672 | 3.643 |
 | wake_correct (of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
 | wake_errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| sleep_current (uA) | 2 at most | | | 1.42 | | |
+| sleep_current (uA, settled, the higher of clock stopped and running) | 2 at most | | | 1.141 | | |
+| sleep_settled (project, %, change over the last 1 us) | 5 at most | | | 0.17 | | |
 | rate500_correct, stretch (of 16, 4 ns clock) | 16 | 16 | | | | |
 | rate500, stretch (Msearch/s) | 500 or more | 500.00 | | | | |
 | hazard_errors (project) | 0 | 0 | 0 | 0 | 0 | 0 |
 | hazard_correct (project, of 16) | 16 | 16 | 16 | 16 | 16 | 16 |
 | drain_correct (project, of 10) | 10 | | 10 | 10 | | |
 | drain_errors (project) | 0 | | 0 | 0 | | |
-| drain_sleep_current (project, uA, clock stopped low) | 2 at most | | | 2.26 (!) | | |
+| drain_sleep_current (project, uA, clock stopped low, settled) | 2 at most | | | 1.137 | | |
+| drain_settled (project, %, change over the last 1 us) | 5 at most | | | 0.05 | | |
 | rowstop_errors (project, after 10 us stops) | 0 | 0 | 0 | 0 | 0 | 0 |
 | detff_stop_hold (project, VDD) | 0.9 or more | 0.9998 | 0.9997 | 0.9998 | 0.9997 | 0.9998 |
 | detff_setup (project, ps, worst of 20 samples) | 150 at most | | 109.4 | | | |
 | en_after_lines (project, ns, worst of 4 samples) | 0 or more | | | 0.086 | | |
-| local_window (project, ns, worst of 3 samples) | 0 or more | | 0.438 | | | |
+| local_window (project, ns, worst of 3 samples) | 0 or more | | 0.402 | | | |
 | local_match_slack (project, ns, worst of 3 samples) | 0 or more | | 1.807 | | | |
 | local_share (project, VDD, worst of 3 samples) | 0 or more | | | 0.248 | | |
 | model_t1st, model_eq1, model_speedup | | model not built | | | | |
 | ctrl_checked, ctrl_failures, ctrl_reset_x | | controller bench not built | | | | |
 | ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | controller flow not built | | | | |
 
-Status: the drawn array passes DRC and LVS (SIGNOFF PASS for signoff/cam_array.toml), and both
-planted faults of this stage are caught. Three rows miss: at tt and ss_cold one mlmargin sample each
-found no operating point, so ml_match_low and ml_miss_high stand on 98 of 100 samples (the figures
-above are the worst of those, all inside the limits), and drain_sleep_current reads 2.26 uA at
-ff_hot. They stand in `signoff/pending` with the model, the controller's bench and flow and their
-faults. That CI run took 3278 s (55 minutes) on 8 cores and ended SIGNOFF FAIL, because those three
-misses were not yet on the pending list. The clean-clone CI run of commit a711f62, with them listed,
-passed in 3102 s: SIGNOFF PASS for signoff/cam_array.toml and SIGNOFF OPEN for
-signoff/lamsearch.toml (t1st, power and drain_sleep_current as in the table above; the other figures were not compared one by one).
+Status: the drawn array passes DRC and LVS (SIGNOFF PASS for signoff/cam_array.toml), both planted
+faults of this stage are caught, and every transistor row is met. All 100 mlmargin runs give values.
+The sleep figures are settled ones, averaged late in at least 2 us asleep beside the same average
+1 us earlier; the drain's figure comes from its node voltages carried into 3 us asleep. The CI run
+took 3704 s (62 minutes) on 8 cores and ended SIGNOFF OPEN for signoff/lamsearch.toml: what stands
+open is the model, the controller's bench and flow, their faults and their rows, listed in
+`signoff/pending`.
 
 ## Pins
 
@@ -108,7 +107,7 @@ make          # drawn array, its extracted column load, controller and bench mod
 make test     # controller and scoreboard tests, then signoff run on every configuration
 ```
 
-`make test` took 55 minutes on 8 cores in the CI run of commit c6f9bf0, most of it in the
+`make test` took 62 minutes on 8 cores in the CI run of commit 2375a73, most of it in the
 seventeen whole-macro transistor runs of 4 to 20 minutes each; on 2 cores it would take about
 3.5 hours.
 While you design, run one bench at one corner:
