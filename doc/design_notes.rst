@@ -648,7 +648,11 @@ microseconds inside it is out of reach. Instead, its control block stops the run
 with the clock stopped low for 21 ns, writes every node voltage (``wrnodev``) and resumes the
 scenario. After the run, ``benches/drain_asleep.py`` (the bench's post script) carries the
 voltages of every node inside the core and on its pins into the same held-asleep fixture, on the
-drain run's models, corner and cells, and runs it for 3 us with the clock stopped low. The drain
+drain run's models, corner and cells, and runs it for 3 us with the clock stopped low. The script
+takes the models, corner and options from the head of the deck that signoff wrote for the drain
+run (the lines before its ``.include cells.spice``), because the header file that signoff names in
+a post script's environment is not written for a deck bench; the script fails if that line is
+missing. The drain
 deck still prints its old window average as i_window_ua.
 
 ``signoff sim`` at ff_hot on the extracted array, this change:
@@ -904,6 +908,25 @@ Mismatch draws without an operating point
    still sit 0.2 V low at the first search and the local senses would gain 22 ps. Held at the
    line, the senses lose 36 ps at ss_cold against the settled level of the old operating point,
    which is the safe side, so window_slack_ns reads about 36 ps lower than before.
+
+A drain run paused once and stopped again
+   The drain deck's control block stops the run at 86 ns to write the node voltages, then resumes.
+   On a small deck the stop condition fired again at once after the resume, because time stays
+   past 86 ns, and the measures ran on a cut-off run. The block now deletes the stop before it
+   resumes and takes its measures with control-mode ``meas`` after the whole run.
+
+A clock dip counted as an edge
+   With the ``uic`` start, row_logic's clock dips and recovers in the first few hundred
+   picoseconds, and the edge measures counted the dip as a rising edge, so every timing landed one
+   cycle early. The edge measures now count clock edges from 0.3 ns.
+
+The in-flight study deck on the extracted row
+   At ff_hot the study deck stopped 1.75 us into the stop with a timestep too small on the clock
+   buffer's inner node, a few microvolts from ground, while ML1's sense and keeper flipped. It
+   failed only with the KLU solver (with a 5 ns step bound at ff_hot and a 50 ns one at tt); a
+   series resistor on the clock input moved the failure to the other stop, and a larger vntol got
+   past it but moved the local-match times. The deck now solves with Sparse 1.3 and bounds its
+   step to hold/20000.
 
 CPU time
 --------

@@ -260,8 +260,8 @@ def render(config, samples, results, kept=(), kept_from=None):
     if kept:
         kept_benches = sorted({bench for bench, *_ in kept})
         text += [f"The benches {', '.join(f'``{bench}``' for bench in kept_benches)} were not rerun: their summary "
-                 f"lines and sections are carried unchanged from this page as committed in {kept_from}, and their "
-                 "figures are from that commit's decks and netlists.", ""]
+                 f"lines and sections are carried unchanged from this page as committed in {kept_from}, and come "
+                 "from the run recorded there, not from the decks and netlists of the other rows.", ""]
 
     text += ["Summary", "-------", ""]
     lines = []
