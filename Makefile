@@ -7,7 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png test check-generated test-ctrl test-bench test-macro test-tools signoff pending clean crossings inflight
+.PHONY: run all layout layout-png test check-generated test-ctrl test-bench test-macro test-model test-tools signoff pending clean crossings inflight
+
+# Main job: build, then the search bench at tt on the extracted array
+run: all
+	signoff sim signoff/lamsearch.toml search --corner tt --out build/main
 
 all: $(BENCH_VVP) check-generated layout
 
@@ -43,8 +47,10 @@ check-generated:
 	python3 tools/gen_fixture.py build/macro.inc build/asleep.inc
 	cmp build/macro.inc benches/macro.inc
 	cmp build/asleep.inc benches/asleep.inc
+	python3 tools/model_traces.py build/model_traces
+	diff -r build/model_traces tests/cases/model
 
-test: all test-ctrl test-bench test-macro test-tools signoff pending
+test: all test-ctrl test-bench test-macro test-model test-tools signoff pending
 
 test-ctrl:
 	bash tests/ctrl/run.sh
@@ -54,6 +60,10 @@ test-bench:
 
 test-macro:
 	bash tests/macro/run.sh
+
+# Measurement code of the real-number model on known traces
+test-model:
+	bash tests/model/run.sh
 
 # Tests of the scripts that read simulation results
 test-tools:
