@@ -69,6 +69,7 @@ test-model:
 test-tools:
 	python3 tests/crossings/test_crossings.py
 	python3 tests/mismatch/test_record.py
+	python3 tests/results/test_results_table.py
 
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

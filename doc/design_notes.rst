@@ -417,6 +417,94 @@ t1st_array (``benches/t1st_array.sp``): every word is written to the same value 
 lines, a near miss with the precharge on charges the chain nodes, and the full match then rises on
 all sixteen rows, so every cell loads the rising lines.
 
+Model
+-----
+
+The real-number model (``model/cam_model.sv``) runs the controller's rule and the sixteen words on
+real times of the corner, and ``model/model_bench.py`` takes those times from short simulations of
+the extracted row. T1st is not read off a transient. It follows from the model's equation,
+T1st = t_compare + C_ML1 (VDD - 0.1 VDD) / I_chain, with three figures of the row:
+
+- I_chain, the discharge current of a matching chain less the keeper's, from a .dc sweep of ML1
+  forced by a source with key 0x5 on the lines (``model/decks/chain.sp``). The mean is taken over
+  1/I, so that C_ML1 ΔV / I_chain is the discharge time of a fixed capacitance.
+- C_ML1, from the charge that a source delivers while it ramps ML1 to 0.1 VDD and back with the
+  ground-end bit mismatched, so that the three chain nodes above it move with ML1
+  (``model/decks/ml1_cap.sp``). The keeper's current flows the same way in both ramps and cancels.
+- t_compare, from each first-segment line at 0.5 VDD to its compare node at 0.5 VDD, driven by the
+  search-line drivers from idle to the key (``model/decks/compare.sp``).
+
+T2nd is the time from mlr1's capturing edge to the match at its flip-flop plus 0.20 ns of setup,
+and Tprec the time from the edge that opens the precharge to ML1 and the three local lines at
+0.9 VDD, both from the row logic deck run on the same row with a few more measures. The bench then
+compiles the model with these figures and runs 40,000 uniform random keys and 20,000 keys whose
+nibble repeats one of the last three with a share of 0.3, all from seed 2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``signoff sim`` of model, commit e604cf3)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - I_chain (uA)
+     - 22.56
+     - 11.25
+     - 31.74
+     - 12.66
+     - 30.24
+   * - C_ML1 (fF)
+     - 10.25
+     - 9.71
+     - 10.71
+     - 9.95
+     - 10.54
+   * - t_compare (ns)
+     - 0.027
+     - 0.046
+     - 0.018
+     - 0.030
+     - 0.024
+   * - T1st, model against the row's transient (ns)
+     - 0.517 / 0.502
+     - 0.885 / 0.912
+     - 0.419 / 0.403
+     - 0.794 / 0.814
+     - 0.438 / 0.421
+   * - T2nd, Tprec (ns)
+     - 2.91, 0.96
+     - 3.19, 1.45
+     - 2.76, 0.70
+     - 3.00, 1.16
+     - 2.86, 0.86
+   * - m
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+   * - non-overlapped search (Msearch/s)
+     - 267.4
+     - 167.9
+     - 352.6
+     - 204.5
+     - 304.1
+
+With m = 3 at every corner the model gives 261.6 Msearch/s on the random keys, 0.055 % from the
+261.8 of Eq. 1 (17.6 % of the keys start a slow gap against 17.6 % in the equation), and 179.7 on
+the repeated nibbles. The throughput depends on the corner only through m, so a faster corner
+gains nothing. Against the non-overlapped search the speed-up runs from 0.74 at ff_hot to 1.56 at
+ss_cold: at the fast corners a search of the whole word in series takes 2.8 to 3.7 ns, shorter than
+the 3.8 ns average that the slow gaps of random keys cost. The stretch row (1.4 at least) is met
+only at ss_cold. The bench took 3 minutes of CPU at tt.
+
+The planted fault fault_prech_weak draws pre_n's pull-down pair with a 4 um channel. It slows en to
+pre_n from 0.06 to 1.88 ns at ff_hot, the precharge misses its transition and ends 5.1 ns after
+its edge (5.4 ns at ss_cold), so Eq. 2 gives m = 5 and the model leaves Eq. 1 by 35.8 %. A 3 um
+channel was too little: at ff_hot the precharge still ended in 2.17 ns and m stayed 3.
+
 Crossings
 ---------
 
@@ -927,6 +1015,18 @@ The in-flight study deck on the extracted row
    series resistor on the clock input moved the failure to the other stop, and a larger vntol got
    past it but moved the local-match times. The deck now solves with Sparse 1.3 and bounds its
    step to hold/20000.
+
+The model's answers all unknown in the controller testbench
+   With the controller testbench around the model's core every answer came back unknown, while the
+   model's own trace bench, which presets the words, answered right. Icarus 13 evaluated
+   ``$isunknown(word[w][3:0] ^ nibble)`` on the word array as unknown for known operands, so every
+   word was marked unknown in every search. The first segment now copies the nibble into a local
+   variable before the test, and the testbench gives 0 failures.
+
+A trace run that found its words unknown
+   The model's trace bench preset the words at time 0, in the same step as the core's own initial
+   block that clears them, and in Icarus the clearing came last. The bench now presets the words one
+   transition into the reset.
 
 CPU time
 --------

@@ -76,7 +76,8 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - Read with T1st as the evaluate time, Eq. 2 gives m = 5.
      - breaks model_eq1
      - T in Eq. 1 and Eq. 2 is the transition; m = ceil(T2nd / T) + ceil(Tprec / T) = 3
-     - model bench *not built yet*
+     - model bench at every corner, which prints T, T1st, T2nd, Tprec and the m it derives (3 at
+       all five corners in ``signoff sim`` of commit e604cf3)
    * - DR10
      - About 13 whole-circuit runs of 6,000 transistors may exceed the CI time and signoff's run limit.
      - erodes the CI time aim
@@ -155,8 +156,10 @@ covers it.
      - A self-precharge fed from ff1 moves no figure of the model, because the controller's rule
        sets every issue time, so no circuit fault would move a model figure.
      - the fault that must move a model figure is unmet
-     - the circuit fault slows the precharge past a transition, so Eq. 2 gives m = 4
-     - model bench and its fault *not built yet*
+     - the circuit fault slows the precharge past a transition: pre_n's pull-down pair drawn with a
+       4 um channel gives Tprec 5.1 ns at ff_hot and 5.4 ns at ss_cold, so Eq. 2 gives m = 5 and the
+       model's throughput leaves Eq. 1 for m = 3 by 35.8 % (tried by hand on a copy)
+     - faults check of fault_prech_weak on model_eq1; the clean model bench prints m
    * - RV2
      - Under a layout fault only nets labelled in the top cell can be probed, so row decks that set
        the word by .ic inside the cells and time an inner ML1 give void runs.

@@ -1,0 +1,168 @@
+lamsearch-cam datasheet
+=======================
+
+lamsearch-cam is a content-addressable memory of 16 words of 16 bits for the memory-protection and
+tag lookup of a microcontroller, built as a hard macro on IHP SG13G2 with sg13_lv devices. It runs
+from one supply of 1.08 to 1.32 V between -40 and 85 C. You present a key and get back, a fixed
+number of clock edges later, the match vector of the words equal to it. The macro uses both edges of
+a 200 MHz clock and accepts a key at every edge, 400 Msearch/s, as long as no key repeats the low
+nibble of the three keys queued behind it. It keeps its stored words through a power-down mode with
+about 1.1 uA of supply current at the fast corner and 85 C.
+
+The array searches with the synchronous overlapped scheme of Onizawa et al. ("High-throughput CAM
+based on a synchronous overlapped search scheme", Sections 2 and 3). Each word is split into a
+first segment of four bits (key bits 3:0), a NAND match line of 9T cells that evaluates in one
+transition, and a second segment of twelve bits in three local NAND chains, which finishes in the
+next two transitions while other words take the next keys. Each word precharges itself once its
+answer is out, so a word whose nibble matched is free again four transitions after its search.
+
+.. image:: block_diagram.png
+
+Pins
+----
+
+==================== ========= ==============================================================
+pin                  direction function
+==================== ========= ==============================================================
+VDD, VSS             supply    1.08 to 1.32 V; the gated rail VDDV stays inside the macro
+clk                  in        200 MHz, both edges used, duty 45 to 55 %
+rst                  in        asynchronous, active high, at least 1.5 ns, released at a clock
+                               edge
+sleep                in        1 requests power-down
+sreq                 in        search request, sampled at every clock edge
+key[15:0]            in        search key, sampled with sreq; bits 3:0 are the first segment
+we                   in        write request, sampled at rising edges
+waddr[3:0]           in        word to write
+wdata[15:0]          in        word contents
+match[15:0]          out       match vector, one bit a word
+hit                  out       OR of match
+mvalid               out       result strobe for match and hit
+ready                out       1 while a request at this edge would be accepted
+==================== ========= ==============================================================
+
+Outputs change only at clock edges. ready is 0 while the macro is asleep, waking, writing or holding
+four queued keys.
+
+Timing
+------
+
+================================================ ==================== ==========================
+parameter                                        value                condition
+================================================ ==================== ==========================
+clock period                                     5 ns                 both edges used
+clock duty                                       45 to 55 %
+input valid after the edge that launches it      0.5 ns at most       every input, both edges
+input hold after a clock edge                    0 ns
+rst pulse                                        1.5 ns at least      released at a clock edge
+clock cycles after sleep rises, before a stop    12
+clock stop, no search in flight                  any length           high or low
+clock stop, search in flight                     1 us at most
+first answer after sleep falls                   4 cycles at most     3.61 to 3.73 in the runs
+answer after acceptance, nothing queued          4 clock edges        mvalid at the 4th edge
+================================================ ==================== ==========================
+
+The inputs are captured by the input controller, a standard-cell block that is timed with these
+budgets at its slow and fast library corners with a 5 % derate (see "The input controller"). Drive
+every input from logic clocked by either edge of clk, so that it settles at most 0.5 ns after the
+edge and stays until the next one. Paths between opposite edges get half the period, 2.5 ns.
+
+Operation
+---------
+
+Searching
+~~~~~~~~~
+
+A search is accepted at any clock edge where sreq and ready are both 1. The key is shown to the
+array two transitions after its acceptance at the earliest, and its answer leaves on match and hit
+with mvalid high for one transition at the edge that ends the second transition after the key was
+shown. Answers leave in the order of the searches. A search accepted at the same edge as a write is
+answered from the old contents.
+
+The controller keeps up to four keys in order and compares the head's low nibble with the next
+three. If all differ, the next key follows one transition later (fast mode). Otherwise the next key
+waits four transitions (slow mode), which lets the word that the head matched finish its second
+segment and precharge. With random keys about 18 % of the keys start a slow gap, so the sustained
+rate on uniform random keys is 262 Msearch/s, and the peak rate of 400 Msearch/s holds for keys
+whose nibble differs from the three before it.
+
+Writing
+~~~~~~~
+
+A write is accepted at a rising edge where we and ready are both 1 and replaces the whole word at
+waddr. It waits until the searches ahead of it have left the word pipelines, and ready stays 0 until
+it is done. The word line opens in the high half of a clock cycle, so two writes back to back never
+overlap.
+
+Reset
+~~~~~
+
+rst empties the queue and the word pipelines, forces every match line to precharge and keeps the
+stored words. A search in flight when rst rises gets no answer. Release rst at a clock edge.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+Raise sleep to enter power-down. The macro stops accepting requests, finishes the searches and the
+write it holds, then isolates its outputs, blocks clk and turns off the header that supplies
+everything but the array. Power-down is entered only while clk is low. Keep the clock running for 12
+cycles after sleep rises, which covers the longest drain (four queued keys of one nibble and a write
+accepted at the edge where sleep is first seen, 10 cycles in the controller testbench), and then stop
+it low if it is to stop. A clock stopped high, or earlier, leaves the macro awake. A sleep request
+withdrawn before power-down is entered resumes without a reset.
+
+When sleep falls, at any phase of clk, the header turns on and the macro releases its internal reset
+at the second clock edge. ready rises with that release. The first search is accepted at the next
+edge and answered within 4 clock cycles of the fall of sleep.
+
+Stopping the clock
+~~~~~~~~~~~~~~~~~~
+
+You can stop clk high or low, for any time, while no search is in flight, because every flip-flop
+holds its state statically. A search is in flight from the edge that accepts it to its strobe. A
+stop with a search in flight must end within 1 us, because the matched word's first-segment match
+line floats low during it and reaches its sense's trip point after 1.75 us at ff_hot.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification, and the project's own rows, with the worst figure at each corner.
+Rows from transistors simulate the extracted layout of the array with the blocks around it as
+schematics, and the controller acting through ngspice's d_cosim. A blank cell is a corner the row is
+not judged at.
+
+.. results begin
+.. results end
+
+Curves
+------
+
+.. include:: datasheet_curves.rst
+
+The real-number model
+---------------------
+
+The model (model/cam_model.sv) is the pipeline of the macro with its four times as real
+parameters of the corner: the transition T, the first-segment evaluate time T1st, the second
+segment's time T2nd and the precharge time Tprec. T1st follows from the discharge of the match line,
+
+   T1st = t_compare + C_ML1 (V_pre - 0.1 VDD) / I_chain,
+
+where I_chain is the mean discharge current of a matching chain over that swing (less the keeper's),
+C_ML1 the capacitance of ML1 and the chain nodes above the ground-end bit, and t_compare the delay
+from a search line to its compare node. Each comes from a short simulation of the extracted row at
+the corner (model/decks). T2nd (mlr1's capturing edge to the match at its flip-flop, plus the
+flip-flop's 0.20 ns setup) and Tprec (the edge that starts the precharge to ML1 and the three local
+lines at 0.9 VDD) come from the row logic deck on the same row. m follows from Eq. 2 of the paper
+with T as the unit, m = ceil(T2nd / T) + ceil(Tprec / T), and the model's controller and words run
+with that m. The non-overlapped search that the speed-up compares with runs one search at a time in
+a cycle of the search-line settling, T1st, the setup, the second segment's delay (en, the local
+senses, the and3 and the setup) and Tprec.
+
+.. model begin
+.. model end
+
+The controller
+--------------
+
+.. controller begin
+.. controller end
