@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run all layout layout-png test check-generated test-ctrl test-bench test-macro test-model test-tools signoff pending clean crossings inflight
+.PHONY: run all layout layout-png test check-generated test-ctrl test-bench test-macro test-model test-tools signoff pending clean crossings inflight flow gates
 
 # Main job: build, then the search bench at tt on the extracted array
 run: all
@@ -114,6 +114,15 @@ CROSSING_JOBS ?= 4
 crossings: all
 	python3 tools/crossings.py --jobs $(CROSSING_JOBS)
 
+# The controller through the stock OpenROAD flow, the rail capacitance and leakage of its routed
+# cells (the load of the whole-macro fixtures), and its routed netlist in the controller test
+flow:
+	sh flow/run.sh build/flow
+	python3 flow/rail_cap.py build/flow
+
+gates: flow
+	sh flow/gate_sim.sh
+
 # Clock stopped with a search in flight: the study deck at ff_hot, fs_hot and tt. The study
 # configuration is signoff/lamsearch.toml with the deck as one more bench.
 INFLIGHT_CONFIG := build/study/inflight.toml
@@ -125,3 +134,11 @@ inflight:
 	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner ff_hot --at hold=1e-5 --out build/study/inflight_ff; fast=$$?; \
 	signoff sim $(INFLIGHT_CONFIG) inflight_stop --corner fs_hot,tt --at hold=1e-3 -j 2 --out build/study/inflight_slow; slow=$$?; \
 	test $$fast -eq 0 && test $$slow -eq 0
+
+# Datasheet curves: supply power against search rate at tt and sleep current against temperature
+# at ff, plotted in doc/ from the runs under build/study/datasheet
+DATASHEET_JOBS ?= 3
+
+.PHONY: datasheet-curves
+datasheet-curves: all
+	python3 tools/datasheet_plots.py --jobs $(DATASHEET_JOBS)

@@ -161,8 +161,16 @@ senses, the and3 and the setup) and Tprec.
 .. model begin
 .. model end
 
-The controller
---------------
+The input controller
+--------------------
+
+The input controller (rtl/cam_ctrl.sv) is synthesised from SystemVerilog with the kit's standard
+cells and placed and routed by the stock OpenROAD flow (flow/run.sh). It is timed with a 5 ns
+clock, paths between opposite edges held to half of it, the input and output budgets of the timing
+table and a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. Its
+routed netlist passes the controller's directed test in a zero-delay gate simulation
+(``make gates``). The controller sits on the gated rail, so in the whole-macro simulations its
+switched capacitance and leakage load VDDV as a resistor and a capacitor.
 
 .. controller begin
 .. controller end

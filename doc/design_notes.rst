@@ -505,6 +505,51 @@ pre_n from 0.06 to 1.88 ns at ff_hot, the precharge misses its transition and en
 its edge (5.4 ns at ss_cold), so Eq. 2 gives m = 5 and the model leaves Eq. 1 by 35.8 %. A 3 um
 channel was too little: at ff_hot the precharge still ended in 2.17 ns and m stayed 3.
 
+Input controller
+----------------
+
+``flow/run.sh`` takes rtl/cam_ctrl.sv through the kit's stock OpenROAD flow with CORNERS slow
+fast, a 5 % derate in the SDC and the 5 ns clock, and then times the routed design at each library
+alone with the flow's SPEF. The stock Yosys reader stops at the function that returns a packed
+struct, so slang reads the RTL. The routed controller has 1,889 cells (287 flip-flops) on
+33,833 um2, no routing or antenna violation, and passes the directed controller test as a
+zero-delay gate netlist (``make gates``, 19 of 19).
+
+The fast corner closes (+0.102 ns, a hold path from wdata). The slow library (1.08 V, 125 C) misses
+setup by 0.444 ns on 199 endpoints, on half-period paths from the both-edge state (each state bit is
+the XOR of a rising-edge and a falling-edge register) through the nibble compares that decide a
+conflict, the launch decision and its fan-out of buffers (the library limits fan-out to 8) to the
+queue's select and the XOR back into a register. Before placement the logic alone was 0.02 ns short.
+Three attempts are recorded:
+
+=============================================================== ==========================
+attempt                                                         slow-corner slack (ns)
+=============================================================== ==========================
+stock repair after the clock tree                               -0.525
+an extra setup-only repair pass in the post-tree hook (kept)    -0.444
+synthesis against the slow library                              -0.81 after global route
+lower or higher placement density, repair right after placement -0.446 or worse
+repair without buffer insertion                                 -0.53 after the tree
+a lower ABC delay target                                        same netlist
+the queue as a four-slot ring with a head pointer, checked      -0.482
+cycle-exact against the shift register over 1.2 million edges
+=============================================================== ==========================
+
+The ring removes the 64-bit shift but feeds each history nibble to five compares, and the buffers
+that fan-out needs cancel the gain, so the shift register stays. The row ctrl_slack_slow stands in
+signoff/pending with -0.444 ns. The paths would shorten if the conflict and slow-mode compares were
+registered an edge ahead, which changes the controller's timing at the pins and is left open.
+
+The flow reports 0.49 uW of leakage and 8.9 mW of dynamic power at the typical library with the
+activity of full-rate random keys from an RTL simulation (``flow/activity_tb.sv``), a switched
+capacitance of 30.8 pF a cycle. Flip-flops take 43 % of it and the clock tree 30 %.
+``flow/rail_cap.py`` writes the routed netlist with the kit's cells and measures it at tt in
+ngspice with the flip-flops cleared: 0.404 uA of leakage (the flow's 0.49 uW) and 18.9 pF between
+the rails at 100 MHz, cells only. These three figures replace the estimate of 5 pF and 3 kOhm in
+every whole-macro fixture and in the pwr_ctrl deck: a resistor for the leakage, a capacitor for the
+cells, and the switched capacitance charged once a cycle by clkg through four kit buffers, so that
+the load follows the gated clock and stops in power-down.
+
 Crossings
 ---------
 

@@ -42,7 +42,7 @@ def cell_library(run_dir):
     for cell in ["cam_row", "ml_first", "self_prech", "lg_match", "sl_driver", "en_gen", "bl_driver", "wl_driver"]:
         if cell not in seen:
             raise BenchError(f"the netlist holds no {cell}")
-    pdk = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "ihp-sg13g2")
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     lines.append(f".include {pdk / STDCELLS}")
     (run_dir / "cells.spice").write_text("\n".join(lines) + "\n")
 
@@ -73,7 +73,7 @@ def simulate(run_dir, name, deck, extra=()):
     text += body[1:] + list(extra) + [".end"]
     (run_dir / f"{name}.sp").write_text("\n".join(text) + "\n")
     print(f"simulating {name} ({deck})", flush=True)
-    env = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"))
+    env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env,
                             capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
