@@ -349,6 +349,13 @@ Power controller (``benches/unit/pwr_ctrl.sp``, 7.1 pF and 1.2 kOhm on VDDV):
      - 13.6
      - 17.9
 
+The table above is from the header of 26 um and 100 um with the estimated controller load. With the
+routed controller's load the header is 64 um and 160 um (see the design failures), and the same
+deck (``signoff sim`` by hand, ss_cold and ff_hot) gives an average drop awake of 39 and 54 mV, the
+rail at 0.95 VDD 4.8 ns after sleep falls at ss_cold, 0.9 ns ahead of the release of init, and a
+peak supply current at wake of 8.1 mA at ss_cold and 20.7 mA at ff_hot, above the plan's 10 mA.
+Much of that peak is the controller's switched capacitance drawn at the clock edges of the wake.
+
 init is released at the second clock edge after power-down ends, for sleep falling just after or
 just before either clock edge. The 2 ns rail rise of the plan is met only at the fast corners: the
 header's current at ff_hot is about 2.6 times that at ss_cold, so with in-rush held under 10 mA at
@@ -1072,6 +1079,20 @@ A trace run that found its words unknown
    The model's trace bench preset the words at time 0, in the same step as the core's own initial
    block that clears them, and in Icarus the clearing came last. The bench now presets the words one
    transition into the reset.
+
+Search and wake failed at ss_cold with the routed controller's load
+   With the controller's estimate of 5 pF and 3 kOhm replaced by its routed figures (18.9 pF of
+   cells, 30.8 pF switched a cycle through clkg, 0.4 uA of leakage), the search bench at ss_cold
+   answered 5 of 16 searches right, with VDDV dipping to 0.947 V at the clock edges, and the wake
+   bench 8 of 16, because VDDV was still at 0.3 to 0.5 V when init was released. The header had
+   been sized for 1 mA and 7 pF. A constant 162 ohm for the switched load (its average current) was
+   tried first and held VDDV near 0 V through the wake, because the weak header never lifted the
+   rail to the strong header's trip, but a clocked load draws its charge only at clock edges, so
+   the fixtures now charge the switched capacitance through kit buffers clocked by clkg, half at
+   each edge. The weak header went from 26 um to 64 um and the strong one from 100 um to 160 um:
+   the wake bench then gives 16 of 16 at ss_cold, and the sleep deck 1.479 uA at ff_hot against
+   1.141 uA before (``signoff sim`` by hand). A header of 104 um and 200 um also woke right and gave
+   1.756 uA asleep.
 
 CPU time
 --------

@@ -124,7 +124,7 @@ xnr5 init init_b VSS VSS sg13_lv_nmos w=4u l=0.13u
 * header, weak on at once, strong once VDDV is well up
 * Header and clamp are drawn as fingers of 4 um or less because the device model underestimates
 * both drive and leakage of a single wide finger.
-xhw VDDV pd VDD VDD sg13_lv_pmos w=26u l=0.13u ng=8      $ in-rush under 10 mA at ff_hot
+xhw VDDV pd VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16     $ lifts the routed controller's rail before init is released
 xpv1 vlow VDDV VDD VDD sg13_lv_pmos w=0.15u l=0.13u    $ VDDV level sense
 xnv1 vlow VDDV VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ trips at about 0.6 VDD
 xps1 ps pd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -133,10 +133,10 @@ xns1 strong_n vlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xns2 strong_n pd VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xps3 sgate strong_n VDD VDD sg13_lv_pmos w=2u l=0.13u  $ turns the strong header off promptly
 xns3 sgate strong_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u   $ slow turn-on limits the second in-rush step
-xhs VDDV sgate VDD VDD sg13_lv_pmos w=100u l=0.13u ng=25  $ under 30 mV at 1 mA average search current at ss_cold
+xhs VDDV sgate VDD VDD sg13_lv_pmos w=160u l=0.13u ng=40  $ about 40 mV at ss_cold with the core and the routed controller
 
 * clamp of the gated rail in power-down
-xcl VDDV pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ empties about 7 pF within 5 ns at ss_cold
+xcl VDDV pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ sized for 7 pF in 5 ns at ss_cold; the routed controller triples the rail capacitance
 
 * output isolation
 xpo0a ready_n ready_c VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ isolation nand2, then the pin driver

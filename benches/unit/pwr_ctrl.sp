@@ -23,12 +23,24 @@ xbrdy rdy vddv vddv 0 sg13g2_buf_1
 
 xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init iso_n ready mvalid hit m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vddv 0 pwr_ctrl
 
-* gated rail, the core as measured by the vddv_load bench plus the controller estimate
-* The 1.2 kOhm stands for the controller (3 kOhm) and the average search current of the core
-* together, and is left on during wake-up to be on the safe side.
+* gated rail, the core as measured by the vddv_load bench and the routed controller
+* The 1.7 kOhm stands for the core's average search current and is left on during wake-up to be
+* on the safe side. The controller's switched capacitance is charged once a cycle by clkg, half at
+* rising edges through kit buffers and half at falling edges through kit inverters, beside its
+* cells' rail capacitance.
+.param cctl=18.9p cswitch=30.8p
 cvddv vddv 0 2.1p
-cctl vddv 0 5p
-rvddv vddv 0 1.2k
+rvddv vddv 0 1.7k
+cctl vddv 0 {cctl}
+xctlroot ctl_clock clkg vddv 0 sg13g2_buf_1
+xctlsw0 ctl_switch0 ctl_clock vddv 0 sg13g2_buf_16
+xctlsw1 ctl_switch1 ctl_clock vddv 0 sg13g2_buf_16
+xctlsw2 ctl_switch2 ctl_clock vddv 0 sg13g2_inv_16
+xctlsw3 ctl_switch3 ctl_clock vddv 0 sg13g2_inv_16
+cctlsw0 ctl_switch0 0 {cswitch/4}
+cctlsw1 ctl_switch1 0 {cswitch/4}
+cctlsw2 ctl_switch2 0 {cswitch/4}
+cctlsw3 ctl_switch3 0 {cswitch/4}
 
 * next stages, core clock net, flip-flop clears, isolation fan-out and output pins
 cclkg clkg 0 60f
@@ -56,8 +68,8 @@ cm15 m15 0 5f
 
 * replica of both header devices at full drain voltage, for their share of the sleep current
 vrep vrepd 0 {vdd}
-xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=26u l=0.13u ng=8
-xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=100u l=0.13u ng=25
+xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=64u l=0.13u ng=16
+xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=160u l=0.13u ng=40
 
 .tran 10p 134n
 
