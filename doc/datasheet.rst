@@ -7,7 +7,7 @@ from one supply of 1.08 to 1.32 V between -40 and 85 C. You present a key and ge
 number of clock edges later, the match vector of the words equal to it. The macro uses both edges of
 a 200 MHz clock and accepts a key at every edge, 400 Msearch/s, as long as no key repeats the low
 nibble of the three keys queued behind it. It keeps its stored words through a power-down mode with
-about 1.1 uA of supply current at the fast corner and 85 C.
+about 1.5 uA of supply current at the fast corner and 85 C.
 
 The array searches with the synchronous overlapped scheme of Onizawa et al. ("High-throughput CAM
 based on a synchronous overlapped search scheme", Sections 2 and 3). Each word is split into a
@@ -65,6 +65,8 @@ The inputs are captured by the input controller, a standard-cell block that is t
 budgets at its slow and fast library corners with a 5 % derate (see "The input controller"). Drive
 every input from logic clocked by either edge of clk, so that it settles at most 0.5 ns after the
 edge and stays until the next one. Paths between opposite edges get half the period, 2.5 ns.
+Note that the routed controller meets these budgets at the fast library but misses them by 0.444 ns
+at the slow library (1.08 V, 125 C), so the timing at the slow corner is not yet signed off.
 
 Operation
 ---------

@@ -617,13 +617,14 @@ In the clean-clone CI run of commit 3cf296f their worst samples were 0.083 ns (e
 writes the page Mismatch margins, 200 samples. Its first run was on the circuits of commit ab22b35
 (schematic). Since then the row benches have moved onto the extracted array and row_logic starts
 from ``uic`` (Mismatch draws without an operating point, below), so row_logic was rerun on commit
-2240bc0 (``make mismatch MISMATCH_KEEP="sl_en detff_setup"``, 6 jobs, 100 minutes) and the rows of
-sl_en and detff_setup were carried from the first run:
+2240bc0 (``make mismatch MISMATCH_KEEP="sl_en detff_setup"``, 6 jobs, 100 minutes), and sl_en on the
+extracted replica columns on commit 57ca545 (``make mismatch MISMATCH_KEEP="row_logic detff_setup"``,
+2 jobs, 134 minutes). detff_setup is carried from the first run:
 
 =================== ========= ============ ========= ========= ================== ========= ========
 row                 corner    limit        worst     mean      sigma              beyond    no value
 =================== ========= ============ ========= ========= ================== ========= ========
-en_after_lines      ff_hot    >= 0 ns      0.079 ns  0.088 ns  0.0034 ns          0 of 200  0
+en_after_lines      ff_hot    >= 0 ns      0.078 ns  0.090 ns  0.0039 ns          0 of 200  0
 local_window        ss_cold   >= 0 ns      0.225 ns  0.407 ns  0.056 ns           0 of 200  0
 local_match_slack   ss_cold   >= 0 ns      1.767 ns  1.809 ns  0.015 ns           0 of 200  0
 local_share         ff_hot    >= 0 VDD     0.223     0.261     0.013              0 of 200  0
@@ -635,10 +636,9 @@ and 160) that found no operating point in the first run among them. The local wi
 thinnest at ss_cold: its worst sample keeps 0.225 ns and its mean lies 7 sigma from zero. Its mean
 fell from 0.613 ns in the first run. The three CI samples of commit c6f9bf0, which put the row on
 the extracted array and rewrote the deck, already read 0.44 ns at worst, and the held start of the
-chain nodes takes 36 ps more. en's margin
-is the thinnest in absolute terms, 0.079 ns, but its record is from the schematic array of the first
-run: sl_en now simulates the extracted replica columns, and its 200 samples have not been rerun
-there (4 samples a CI run).
+chain nodes takes 36 ps more. en's margin is the thinnest in absolute terms: on the extracted
+replica columns its worst sample keeps 0.078 ns (0.079 ns on the schematic array of the first run)
+and its mean lies 23 sigma from zero.
 
 Clock stop and sleep
 --------------------
