@@ -84,7 +84,9 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
      - short decks, minutes set per bench, CPU time recorded
      - CPU times in the design notes; the clean-clone CI run of commit c6f9bf0 (extracted array)
        took 55 minutes on 8 cores (24,289 s of analysis in all), inside the 100-minute bound but
-       over the 30-minute aim, and about 3.5 hours on 2 cores: *still open*
+       over the 30-minute aim, and about 3.5 hours on 2 cores; the clean-clone CI run of commit
+       83c199a, with the model, the controller's bench and flow and four faults, took 87 minutes on
+       8 cores shared with two longer runs: *still open*
    * - DR11
      - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
      - breaks power

@@ -184,11 +184,11 @@ def collect(runs):
         need(values.get("errors") == 0, f"{bench}: errors = {values.get('errors')}")
         need(values.get("correct") == scenario_searches(rate),
              f"{bench}: correct = {values.get('correct')}, expected {scenario_searches(rate)}")
-        load = re.search(r"rctl=(\S+) cctl=(\S+)", deck)
-        need(load is not None, f"{bench}: no rctl and cctl in the deck")
+        load = re.search(r"rctl=(\S+) cctl=(\S+) cswitch=(\S+)", deck)
+        need(load is not None, f"{bench}: no rctl, cctl and cswitch in the deck")
         power.append({"rate": rate, "p_mw": values["p_mw"], "control_mw": values["p_control_mw"],
                       "searches": rate * WINDOW_TRANSITIONS // 400, "rctl": load.group(1),
-                      "cctl": load.group(2), "time": timing(runs, bench)})
+                      "cctl": load.group(2), "cswitch": load.group(3), "time": timing(runs, bench)})
         print(f"{bench}: {values['p_mw']:.4f} mW{cost(power[-1]['time'])}", flush=True)
 
     sleep = []
@@ -286,8 +286,10 @@ def write_page(power, sleep, path):
         "",
         "These curves are simulated with ``signoff sim`` on transistors, with the array taken from its",
         "extracted layout and the rest of the core from its schematics. The controller runs in the",
-        "co-simulation, and its load on the gated rail is modelled as "
-        f"{load['rctl'].replace('k', ' kOhm')} in parallel with {load['cctl'].replace('p', ' pF')}.",
+        "co-simulation, and its load on the gated rail is that of its routed netlist: "
+        f"{load['cctl'].replace('p', ' pF')} of cells, {load['rctl'].replace('Meg', ' MOhm')} of leakage, "
+        f"and {load['cswitch'].replace('p', ' pF')}",
+        "switched once a cycle by the gated clock.",
         "",
         "Supply power against search rate",
         "--------------------------------",

@@ -18,6 +18,8 @@ SOURCE = {
     "ctrl_tb": "logic, Icarus",
     "ctrl_flow": "routed controller, OpenSTA",
     "t1st_array": "extracted array alone",
+    "detff": "transistors, flip-flop schematic",
+    "detff_setup": "transistors, flip-flop schematic",
 }
 TRANSISTORS = "transistors, extracted array"
 README_MARKS = ("<!-- results begin -->", "<!-- results end -->")
