@@ -582,7 +582,7 @@ T1st (t1st)                                    ss 85 C               0.822 ns
 T1st after a 10 us stop (rowstop)              ss_cold, wires x0.7   0.889 ns
 lowest missed ML1 (mlmargin)                   fs 1.08 V 85 C        0.874 VDD
 en after the slowest line (sl_en)              ff 1.32 V -40 C       0.087 ns
-local sense ahead of the foot's end (row_logic) ss 85 C              0.737 ns
+local sense ahead of foot end (row_logic)      ss 85 C               0.737 ns
 missed local line over its trip (row_logic)    ff 1.08 V 85 C        0.295 VDD
 DETFF setup (detff_setup)                      ss_cold, wires x0.7   102 ps
 VDDV good to init release (pwr_ctrl)           ss 85 C               0.127 ns
@@ -1094,6 +1094,12 @@ Search and wake failed at ss_cold with the routed controller's load
    1.141 uA before (``signoff sim`` by hand). A header of 104 um and 200 um also woke right and gave
    1.756 uA asleep.
 
+Extracted names in the model bench's decks
+   The model bench first ran the row logic deck as it stands, and ngspice stopped on its .ic lines
+   with a syntax error, because the extracted row names its inner nets with underscores
+   (xrow.xb0_d) where the schematic uses dots. signoff rewrites these names in the decks that it
+   runs, so the bench script now rewrites every name under xrow the same way.
+
 CPU time
 --------
 
@@ -1120,6 +1126,12 @@ detff_setup                  77 ns         12 to 15 s            20 samples at s
 sl_en (extracted array)      9 ns          63 to 71 s            4 samples at ff_hot
 row_logic                    28.4 ns       64 to 85 s            3 samples at ss_cold, 3 at ff_hot
 ============================ ============= ===================== =========================
+
+The benches added with the model and the controller, from the clean-clone CI run of commit
+83c199a: the model bench spends 174 to 235 s in ngspice at each corner (t1st, the three row decks
+and the row logic deck) and about 10 s in Icarus; ctrl_tb takes about 12 s; ctrl_flow takes
+692 s of wall time on 2 cores; the faults check took 570 s, most of it fault_prech_weak's five
+model runs.
 
 The extracted tt search was timed before the layout keys went into CI: 1001 s, against 1274 to
 1359 s on the schematic, because the extracted array carries no more nodes than the schematic and

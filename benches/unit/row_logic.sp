@@ -50,7 +50,7 @@ xbdbge dbge dbge_src vbuf 0 sg13g2_buf_1
 vdatop datop_src 0 pwl(0 0 15.25n 0 15.3n {vdd} 20.25n {vdd} 20.3n 0)
 xbdatop datop datop_src vbuf 0 sg13g2_buf_1
 
-* search-line drivers, 16 columns and the issue flag
+* search-line drivers, 16 columns and the valid flag
 xsl0 sck sckb lo hi lo v1b sl0 slb0 vdd 0 sl_driver
 xsl1 sck sckb lo lo lo v1b sl1 slb1 vdd 0 sl_driver
 xsl2 sck sckb lo hi lo v1b sl2 slb2 vdd 0 sl_driver
@@ -67,8 +67,8 @@ xsl12 sck sckb dage dbge hi hi sl12 slb12 vdd 0 sl_driver
 xsl13 sck sckb lo lo hi hi sl13 slb13 vdd 0 sl_driver
 xsl14 sck sckb hi hi hi hi sl14 slb14 vdd 0 sl_driver
 xsl15 sck sckb datop lo hi hi sl15 slb15 vdd 0 sl_driver
-xissue sck sckb hi hi hi lo issue issue_n vdd 0 sl_driver
-cissue issue 0 {wire*10f}
+xvalid sck sckb hi hi hi lo valid valid_n vdd 0 sl_driver
+cvalid valid 0 {wire*10f}
 
 * column loads of the other 15 rows and the replica columns, from the extracted array
 .include $ROOT/build/col_load.inc

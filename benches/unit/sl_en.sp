@@ -40,9 +40,9 @@ xsl13 sck sckb lo hi hi hi sl13 slb13 vdd 0 sl_driver
 xsl14 sck sckb hi lo hi hi sl14 slb14 vdd 0 sl_driver
 xsl15 sck sckb lo hi hi hi sl15 slb15 vdd 0 sl_driver
 
-* issue flag, the 17th driver on the select clock
-xissue sck sckb hi hi hi lo issue issue_n vdd 0 sl_driver
-cissue issue 0 {wire*10f}
+* valid flag, the 17th driver on the select clock
+xvalid sck sckb hi hi hi lo valid valid_n vdd 0 sl_driver
+cvalid valid 0 {wire*10f}
 
 * array with every column at its heaviest
 * All 16 words are equal and held through open word lines, so each column has 16 cells with
