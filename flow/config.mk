@@ -12,10 +12,12 @@ export SDC_FILE = $(CAM_FLOW_DIR)/constraint.sdc
 export CAM_CTRL_SDC = $(SDC_FILE)
 
 # The stock reader stops at the function returning a packed struct, so slang reads the RTL.
+# CAM_KIT_CELLS puts the kit's clock-gate, latch and gate cells in place of the models.
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D CAM_KIT_CELLS
 
-# Opposite-edge paths get half of the 5 ns period, so ABC aims at that.
-export ABC_CLOCK_PERIOD_IN_PS = 2500
+# Opposite-edge paths get the short phase of the 5 ns period at 45 or 55 % duty, so ABC aims at that.
+export ABC_CLOCK_PERIOD_IN_PS = 2250
 
 # Corners for repair
 export CORNERS = slow fast

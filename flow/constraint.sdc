@@ -2,11 +2,27 @@
 
 source /opt/signoff/sdc.tcl
 
-# Clock
-# Registers on both edges make every opposite-edge path a half-period (2.5 ns) path, which the
-# timer applies by default.
+# Clock at both duty extremes
+# Registers on both edges make every opposite-edge path a half-period path. The pins allow 45 to
+# 55 % duty, so the rising-to-falling paths get 2.25 ns at 45 % and the falling-to-rising paths
+# 2.25 ns at 55 %. Both waveforms sit on the one port and never run together, so they are
+# physically exclusive. CAM_DUTY (45 or 55) keeps one of them, to report each extreme alone.
 set clk_period 5.0
-create_clock -name clk -period $clk_period [get_ports clk]
+set duties {45 55}
+if {[info exists ::env(CAM_DUTY)] && $::env(CAM_DUTY) ne ""} {
+  set duties $::env(CAM_DUTY)
+}
+set clocks {}
+foreach duty $duties {
+  set name clk_$duty
+  create_clock -name $name -period $clk_period -waveform [list 0 [expr {$clk_period * $duty / 100.0}]] \
+      -add [get_ports clk]
+  lappend clocks $name
+}
+if {[llength $clocks] > 1} {
+  # one waveform at a time on the one pin
+  set_clock_groups -physically_exclusive {*}[lmap clock $clocks { list -group $clock }]
+}
 
 # Port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -16,23 +32,21 @@ set_load 0.010 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Input budgets
+# Port budgets against each waveform
 # The pins (init included) are launched by logic on either clock edge and settle 0.5 ns after
 # it, so each input gets a delay from both edges. The minimum of 0 assumes no hold time from the
 # source. init is released at a clock edge by the wake counter, so its recovery and removal are
-# timed like any other input.
+# timed like any other input. Outputs must be valid 0.5 ns before the next edge of either kind.
 set inputs [get_ports {init sleep sreq key[*] we waddr[*] wdata[*]}]
-set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 0.5 $inputs
-set_input_delay {*}$outside -min 0.0 $inputs
-set_input_delay {*}$outside -clock_fall -add_delay -max 0.5 $inputs
-set_input_delay {*}$outside -clock_fall -add_delay -min 0.0 $inputs
-
-# Output budgets
-# Outputs must be valid 0.5 ns before the next edge of either kind. The drivers behind them
-# need no hold time, so the minimum is 0.
 set outputs [all_outputs]
-set_output_delay {*}$outside -max 0.5 $outputs
-set_output_delay {*}$outside -min 0.0 $outputs
-set_output_delay {*}$outside -clock_fall -add_delay -max 0.5 $outputs
-set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 $outputs
+foreach clock $clocks {
+  set outside [at_mean_arrival $clock]
+  set_input_delay {*}$outside -add_delay -max 0.5 $inputs
+  set_input_delay {*}$outside -add_delay -min 0.0 $inputs
+  set_input_delay {*}$outside -clock_fall -add_delay -max 0.5 $inputs
+  set_input_delay {*}$outside -clock_fall -add_delay -min 0.0 $inputs
+  set_output_delay {*}$outside -add_delay -max 0.5 $outputs
+  set_output_delay {*}$outside -add_delay -min 0.0 $outputs
+  set_output_delay {*}$outside -clock_fall -add_delay -max 0.5 $outputs
+  set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 $outputs
+}

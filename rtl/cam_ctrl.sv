@@ -23,204 +23,388 @@ module cam_ctrl (
     output logic        idle
 );
 
-    // Define the edge state
-    // shown[i] marks a key launched i + 1 edges ago and nibble[i] holds its low nibble.
+    // Control state, stored as the XOR of a rising-edge and a falling-edge copy
     typedef struct packed {
-        logic [3:0][15:0] queue;
-        logic [2:0]       count;
-        logic [3:0]       shown;
-        logic [2:0][3:0]  nibble;
-        logic [1:0]       hold;
-        logic             pending;
-        logic             busy;
-        logic             idle;
-    } state_t;
+        logic [2:0] count;
+        logic [1:0] head;
+        logic [1:0] hold;
+        logic       pending;
+        logic       busy;
+        logic       idle;
+    } control_t;
+
+    // A launch made some edges ago
+    typedef struct packed {
+        logic       valid;
+        logic [3:0] nibble;
+    } launched_t;
+
+    // A key enqueued some edges ago, with its conflicts against the launches before it
+    // near: it may not launch at the next edge; nearest: nor at the edge after.
+    typedef struct packed {
+        logic entered;
+        logic near;
+        logic nearest;
+    } entry_t;
+
+    // The slot a launch came from, or the capture register
+    typedef struct packed {
+        logic       capture;
+        logic [1:0] slot;
+    } source_t;
 
     typedef struct packed {
-        state_t      state;
-        logic        launch;
-        logic [15:0] launch_key;
-        logic        accept_write;
-        logic        open_word;
+        control_t   control;
+        logic       launch;
+        logic       straight;
+        logic [3:0] nibble;
+        source_t    source;
+        logic       accept;
+        logic       enqueue;
+        logic [2:0] same;
+        entry_t     entry;
+        logic [1:0] pin_slot;
+        logic [1:0] capture_slot;
+        logic       accept_write;
+        logic       open_word;
+        logic       active;
     } step_t;
 
-    // Advance the state by one clock edge
-    function automatic step_t advance(
-        input state_t      now,
-        input logic        rising,
-        input logic        request,
-        input logic [15:0] search_key,
-        input logic        write,
-        input logic        sleeping,
-        input logic        word_line_set,
-        input logic        bit_lines_driven
+    // Decide one clock edge
+    // Every key carries same[d - 1], set when it was accepted: its low nibble equals that of the
+    // key d places ahead of it, where that key was queued or launching then. A head whose
+    // follower holds such a flag runs in slow mode. A key accepted at the edge where the head
+    // launches is compared with it too, so the head sees its third follower.
+    function automatic step_t decide(
+        input logic            rising,
+        input control_t        now,
+        input launched_t [3:0] last,
+        input entry_t          entry_1,
+        input entry_t          entry_2,
+        input logic            capture_queued,
+        input logic [3:0][3:0] slot_nibble,
+        input logic [3:0][2:0] slot_same,
+        input logic [3:0]      capture_nibble,
+        input logic [2:0]      capture_same,
+        input logic            request,
+        input logic [3:0]      pin_nibble,
+        input logic            write,
+        input logic            sleeping,
+        input logic            word_line_set,
+        input logic            bit_lines_driven
     );
-        step_t next;
-        logic  accept_search;
-        logic  history_clear;
-        logic  conflict;
-        logic  pin_conflict;
-        logic  slow;
-        logic  writing;
-        logic [63:0] queue;
-        logic [11:0] nibble;
-        logic [3:0]  shown;
+        step_t           next;
+        logic [3:0][3:0] nibble_at;
+        logic [3:0][2:0] same_at;
+        logic [1:0]      index;
+        logic [2:0]      same;
+        logic            slow, late, conflict, pin_conflict, launch_queued, writing, history;
 
         next = '0;
-        queue = now.queue;
-        nibble = now.nibble;
-        shown = now.shown;
-        next.state = now;
-        accept_search = request & ~now.busy;
-        next.accept_write = rising & write & ~now.busy;
-        history_clear = ~|shown[2:0];
+        next.control = now;
 
-        // block a nibble still inside its word pipelines
-        conflict = 1'b0;
-        for (int i = 0; i < 3; i++)
-            if (shown[i] && nibble[4*i +: 4] == queue[3:0])
-                conflict = 1'b1;
-
-        // the same check for a key loaded straight from the pins
-        pin_conflict = 1'b0;
-        for (int i = 0; i < 3; i++)
-            if (shown[i] && nibble[4*i +: 4] == search_key[3:0])
-                pin_conflict = 1'b1;
-
-        // compare the head with the next three keys
-        slow = 1'b0;
-        for (int i = 1; i < 4; i++)
-            if (i < now.count && queue[16*i +: 4] == queue[3:0])
-                slow = 1'b1;
-
-        // issue the head or count down the slow-mode gap
-        if (now.count != 0 && now.hold == 0 && !conflict) begin
-            next.launch = 1'b1;
-            next.launch_key = queue[15:0];
-            queue = {16'h0000, queue[63:16]};
-            next.state.count = now.count - 3'd1;
-            next.state.hold = slow ? 2'd3 : 2'd0;
-        end else if (now.hold != 0) begin
-            next.state.hold = now.hold - 2'd1;
-        end
-
-        // load straight from the pins when nothing is queued or scheduled, else enqueue
-        if (accept_search) begin
-            if (now.count == 0 && now.hold == 0 && !pin_conflict) begin
-                next.launch = 1'b1;
-                next.launch_key = search_key;
-            end else begin
-                for (int i = 0; i < 4; i++)
-                    if (i == next.state.count)
-                        queue[16*i +: 16] = search_key;
-                next.state.count = next.state.count + 3'd1;
+        // queue positions from the head, the captured key last at a rising edge
+        for (int p = 0; p < 4; p++) begin
+            index = now.head + 2'(p);
+            nibble_at[p] = slot_nibble[index];
+            same_at[p] = slot_same[index];
+            if (capture_queued && now.count == 3'(p + 1)) begin
+                nibble_at[p] = capture_nibble;
+                same_at[p] = capture_same;
             end
         end
 
-        next.state.queue = queue;
+        // compare the pin key with the keys ahead of it and with the last launches
+        for (int d = 1; d <= 3; d++)
+            same[d - 1] = now.count >= 3'(d) && pin_nibble == nibble_at[now.count - 3'(d)];
+        next.same = same;
+        next.entry.near = last[0].valid && pin_nibble == last[0].nibble
+                       || last[1].valid && pin_nibble == last[1].nibble;
+        next.entry.nearest = last[0].valid && pin_nibble == last[0].nibble;
+        pin_conflict = next.entry.near || last[2].valid && pin_nibble == last[2].nibble;
 
-        // shift the issue history
-        next.state.shown = {shown[2:0], next.launch};
-        next.state.nibble = {now.nibble[1:0], next.launch ? next.launch_key[3:0] : 4'h0};
+        // launch the head unless a slow-mode gap runs or its nibble is still in the pipelines
+        conflict = now.count == 3'd1 && entry_1.entered && entry_1.near
+                || now.count == 3'd1 + 3'(entry_1.entered) && entry_2.entered && entry_2.nearest;
+        launch_queued = now.count != 0 && now.hold == 0 && !conflict;
+        slow = now.count > 3'd1 && same_at[1][0] || now.count > 3'd2 && same_at[2][1]
+            || now.count > 3'd3 && same_at[3][2];
+
+        // accept the pin key, loading it straight when nothing is queued or scheduled
+        next.accept = request && !now.busy;
+        next.straight = next.accept && now.count == 0 && now.hold == 0 && !pin_conflict;
+        next.enqueue = next.accept && !next.straight;
+        late = next.enqueue && now.count != 0 && now.count < 3'd4 && same[now.count[1:0] - 2'd1];
+
+        next.launch = launch_queued || next.straight;
+        next.nibble = next.straight ? pin_nibble : nibble_at[0];
+        next.source = {capture_queued && now.count == 3'd1, now.head};
+        next.pin_slot = now.head + now.count[1:0];
+        next.capture_slot = now.head + now.count[1:0] - 2'd1;
+        next.entry.entered = next.enqueue;
+
+        // count the queue and the slow-mode gap
+        next.control.count = now.count - 3'(launch_queued) + 3'(next.enqueue);
+        next.control.head = now.head + 2'(launch_queued);
+        if (launch_queued)
+            next.control.hold = slow || late ? 2'd3 : 2'd0;
+        else if (now.hold != 0)
+            next.control.hold = now.hold - 2'd1;
 
         // open the word line once every earlier search has left the word pipelines
-        if (next.accept_write)
-            next.state.pending = 1'b1;
-        if (!rising && now.pending && now.count == 0 && history_clear && !next.launch) begin
-            next.open_word = 1'b1;
-            next.state.pending = 1'b0;
-        end
+        history = last[0].valid || last[1].valid || last[2].valid;
+        next.accept_write = rising && write && !now.busy;
+        next.open_word = !rising && now.pending && now.count == 0 && !history;
+        next.control.pending = now.pending && !next.open_word || next.accept_write;
 
-        // admit the next request only with a free slot
-        next.state.busy = sleeping | next.state.pending | (next.state.count == 3'd4);
+        // admit the next request only with a free slot, and report drained once the last answer has left
+        next.control.busy = sleeping || next.control.pending || next.control.count == 3'd4;
+        writing = rising ? word_line_set : next.open_word || bit_lines_driven;
+        next.control.idle = sleeping && next.control.count == 0 && !next.launch && !history && !last[3].valid
+                         && !next.control.pending && !writing;
 
-        // report drained once the last answer has left
-        writing = rising ? word_line_set : (next.open_word | bit_lines_driven);
-        next.state.idle = sleeping & (next.state.count == 0) & ~next.launch & ~|shown
-                        & ~next.state.pending & ~writing;
+        // clock the control banks only while something can change
+        next.active = request || write || now.count != 0 || now.hold != 0 || history || last[3].valid
+                   || now.pending || word_line_set || bit_lines_driven
+                   || sleeping != now.busy || sleeping != now.idle;
         return next;
     endfunction
 
-    // Store the state at both edges
-    // Each edge stores the wanted state XOR the other edge's register, so the state is
-    // rise_state ^ fall_state and only one term moves at any edge.
-    state_t rise_state, fall_state, state;
-    step_t  at_rise, at_fall;
-    logic [15:0] key_a, key_b;
-    logic [3:0]  write_addr;
-    logic [15:0] write_data;
+    // Registers
+    control_t        rise_control, fall_control, control;
+    logic [3:0][15:0] slot_key;
+    logic [3:0][3:0] slot_nibble;
+    logic [3:0][2:0] slot_same;
+    logic [15:0]     capture_key;
+    logic [2:0]      capture_same;
+    entry_t          entry_rise, entry_fall;
+    logic [3:0]      nibble_a, nibble_b, old_nibble_a, old_nibble_b;
+    logic            old_v1a, old_v1b;
+    source_t         source_a, source_b;
+    logic [3:0]      write_address, line_address;
+    logic [15:0]     write_data, write_word;
+    logic            open_word, line_open;
+    step_t           at_rise, at_fall;
+    launched_t [3:0] last_rise, last_fall;
 
-    assign state = rise_state ^ fall_state;
-    assign at_rise = advance(state, 1'b1, sreq, key, we, sleep, |wle, wen);
-    assign at_fall = advance(state, 1'b0, sreq, key, we, sleep, |wle, wen);
+    // Clear every control register with one inverter, since the kit's flip-flops clear on a low
+    logic clear_n;
+    assign clear_n = !init;
+    assign control = rise_control ^ fall_control;
+    for (genvar j = 0; j < 4; j++) begin : nibbles
+        assign slot_nibble[j] = slot_key[j][3:0];
+    end
 
-    always_ff @(posedge clk or posedge init)
-        if (init)
-            rise_state <= '0;
-        else
-            rise_state <= at_rise.state ^ fall_state;
+    // Launches one to four edges back, as each edge sees them
+    assign last_rise = {old_v1b, 4'h0, old_v1a, old_nibble_a, v1b, nibble_b, v1a, nibble_a};
+    assign last_fall = {old_v1a, 4'h0, old_v1b, old_nibble_b, v1a, nibble_a, v1b, nibble_b};
 
-    always_ff @(negedge clk or posedge init)
-        if (init)
-            fall_state <= '0;
-        else
-            fall_state <= at_fall.state ^ rise_state;
+    assign at_rise = decide(1'b1, control, last_rise, entry_fall, entry_rise, entry_fall.entered, slot_nibble,
+                            slot_same, capture_key[3:0], capture_same, sreq, key[3:0], we, sleep, line_open, wen);
+    assign at_fall = decide(1'b0, control, last_fall, entry_rise, entry_fall, 1'b0, slot_nibble,
+                            slot_same, capture_key[3:0], capture_same, sreq, key[3:0], we, sleep, line_open, wen);
 
-    // Launch phase b at rising edges
-    always_ff @(posedge clk or posedge init)
-        if (init) begin
+    // Upper bits of the last launch of each phase, for SL2
+    function automatic logic [11:0] upper(input source_t source, input logic [3:0][15:0] keys,
+                                          input logic [15:0] captured_key);
+        logic [1:0]  slot;
+        logic [15:0] word;
+        slot = source.slot;
+        word = source.capture ? captured_key : keys[slot];
+        return word[15:4];
+    endfunction
+
+    logic [11:0] upper_a, upper_b;
+    assign upper_a = upper(source_a, slot_key, capture_key);
+    assign upper_b = upper(source_b, slot_key, capture_key);
+
+    // Gated clocks
+    logic clock_rise, clock_fall, clock_launch_b, clock_launch_a, clock_capture, clock_write, clock_line, clock_word, clock_low;
+    logic [3:0] clock_slot;
+    logic [3:0] slot_pin, slot_capture;
+
+    cam_gate_rise gate_rise (.clk(clk), .enable(at_rise.active), .gated(clock_rise));
+    cam_gate_fall gate_fall (.clk(clk), .enable(at_fall.active), .gated(clock_fall));
+    cam_gate_rise gate_launch_b (.clk(clk), .enable(at_rise.launch), .gated(clock_launch_b));
+    cam_gate_fall gate_launch_a (.clk(clk), .enable(at_fall.launch), .gated(clock_launch_a));
+    cam_gate_fall gate_capture (.clk(clk), .enable(at_fall.accept), .gated(clock_capture));
+    cam_gate_rise gate_write (.clk(clk), .enable(at_rise.accept_write), .gated(clock_write));
+    cam_gate_fall gate_line (.clk(clk), .enable(at_fall.open_word), .gated(clock_line));
+    cam_gate_rise gate_word (.clk(clk), .enable(line_open), .gated(clock_word));
+    assign clock_low = !clk;
+
+    // Control, history and entry flags at rising edges
+    always_ff @(posedge clock_rise or negedge clear_n)
+        if (!clear_n) begin
+            rise_control <= '0;
             v1b <= 1'b0;
-            key_b <= '0;
+            old_v1b <= 1'b0;
+            old_nibble_b <= '0;
+            entry_rise <= '0;
             s2b <= '0;
         end else begin
+            rise_control <= at_rise.control ^ fall_control;
             v1b <= at_rise.launch;
-            if (at_rise.launch)
-                key_b <= at_rise.launch_key;
-            s2b <= v1a ? key_a[15:4] : s2a;
+            old_v1b <= v1b;
+            old_nibble_b <= nibble_b;
+            entry_rise <= at_rise.entry;
+            s2b <= v1a ? upper_a : s2a;
         end
 
-    // Launch phase a at falling edges
-    always_ff @(negedge clk or posedge init)
-        if (init) begin
+    // The same at falling edges
+    always_ff @(posedge clock_fall or negedge clear_n)
+        if (!clear_n) begin
+            fall_control <= '0;
             v1a <= 1'b0;
-            key_a <= '0;
+            old_v1a <= 1'b0;
+            old_nibble_a <= '0;
+            entry_fall <= '0;
             s2a <= '0;
         end else begin
+            fall_control <= at_fall.control ^ rise_control;
             v1a <= at_fall.launch;
-            if (at_fall.launch)
-                key_a <= at_fall.launch_key;
-            s2a <= v1b ? key_b[15:4] : s2b;
+            old_v1a <= v1a;
+            old_nibble_a <= nibble_a;
+            entry_fall <= at_fall.entry;
+            s2a <= v1b ? upper_b : s2b;
         end
 
-    // Capture the write and drive the bit lines
-    // wen and wd move only at rising edges, one edge after wle was set, so the data
-    // never changes while a word line is open.
-    always_ff @(posedge clk or posedge init)
-        if (init) begin
-            write_addr <= '0;
-            write_data <= '0;
-            wen <= 1'b0;
-            wd <= '0;
+    // Launch phase b at rising edges and phase a at falling edges
+    // Only the nibble is launched. The upper bits stay in their slot or in the capture register,
+    // which a key loaded straight from the pins is written to as well, until SL2 takes them at the
+    // next edge.
+    always_ff @(posedge clock_launch_b or negedge clear_n)
+        if (!clear_n) begin
+            nibble_b <= '0;
+            source_b <= '0;
         end else begin
-            if (at_rise.accept_write) begin
-                write_addr <= waddr;
-                write_data <= wdata;
-            end
-            wen <= |wle;
-            if (|wle)
-                wd <= write_data;
+            nibble_b <= at_rise.nibble;
+            source_b <= at_rise.straight ? {1'b0, at_rise.pin_slot} : at_rise.source;
         end
 
-    // Set the word line one half cycle early
-    always_ff @(negedge clk or posedge init)
-        if (init)
-            wle <= '0;
+    always_ff @(posedge clock_launch_a or negedge clear_n)
+        if (!clear_n) begin
+            nibble_a <= '0;
+            source_a <= '0;
+        end else begin
+            nibble_a <= at_fall.nibble;
+            source_a <= at_fall.straight ? 3'b100 : at_fall.source;
+        end
+
+    // Write each slot only when a key lands in it
+    for (genvar j = 0; j < 4; j++) begin : slots
+        assign slot_pin[j] = at_rise.accept && at_rise.pin_slot == 2'(j);
+        assign slot_capture[j] = entry_fall.entered && at_rise.capture_slot == 2'(j);
+        cam_gate_rise gate_slot (.clk(clk), .enable(slot_pin[j] || slot_capture[j]), .gated(clock_slot[j]));
+
+        always_ff @(posedge clock_slot[j])
+            if (slot_pin[j]) begin
+                slot_key[j] <= key;
+                slot_same[j] <= at_rise.same;
+            end else begin
+                slot_key[j] <= capture_key;
+                slot_same[j] <= capture_same;
+            end
+    end
+
+    // Hold a key accepted at a falling edge until the next rising edge
+    always_ff @(posedge clock_capture) begin
+        capture_key <= key;
+        capture_same <= at_fall.same;
+    end
+
+    // Take an accepted write
+    always_ff @(posedge clock_write) begin
+        write_address <= waddr;
+        write_data <= wdata;
+    end
+
+    // Set the word line at the falling edge
+    always_ff @(posedge clock_line)
+        line_address <= write_address;
+
+    // Take the word at the rising edge that opens its line
+    // The next write's data can arrive at that edge, and the bit lines must not move again before
+    // the next rising edge, long after the line has closed.
+    always_ff @(posedge clock_word)
+        write_word <= write_data;
+
+    always_ff @(posedge clock_low or negedge clear_n)
+        if (!clear_n)
+            open_word <= 1'b0;
         else
-            wle <= at_fall.open_word ? 16'h0001 << write_addr : 16'h0000;
+            open_word <= at_fall.open_word;
 
-    assign s1a = key_a[3:0];
-    assign s1b = key_b[3:0];
-    assign ready = ~state.busy & ~init;
-    assign idle = state.idle;
+    // Keep the open word line through the clock-high phase
+    // init may clear the open bit only while the clock is low, so a reset never cuts a word
+    // line short: a write is dropped before its word line opens or finishes.
+    cam_latch_low word_line_latch (.clk(clk), .d(open_word && !init), .q(line_open));
 
+    // Drive the bit lines from the rising edge that opens the word line to the next one
+    // wen is not cleared by init, so the lines stay driven until the word line has closed.
+    always_ff @(posedge clk)
+        wen <= line_open;
+
+    assign wle = line_open ? 16'h0001 << line_address : 16'h0000;
+    assign wd = wen ? write_word : 16'h0000;
+    assign s1a = nibble_a;
+    assign s1b = nibble_b;
+    assign ready = !control.busy && !init;
+    assign idle = control.idle;
+
+endmodule
+
+
+// Clock gate for rising-edge registers
+module cam_gate_rise (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+`ifdef CAM_KIT_CELLS
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic enabled;
+    always_latch
+        if (!clk)
+            enabled = enable;
+    assign gated = clk && enabled;
+`endif
+endmodule
+
+
+// Clock gate for falling-edge registers
+// The gated clock rises at the falling edges of clk, so its registers need no inverter each. The
+// enable is latched while clk is high.
+module cam_gate_fall (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+    logic enabled;
+`ifdef CAM_KIT_CELLS
+    sg13g2_dlhq_1 latch (.D(enable), .GATE(clk), .Q(enabled));
+    sg13g2_nor2b_1 gate (.A(clk), .B_N(enabled), .Y(gated));
+`else
+    always_latch
+        if (clk)
+            enabled = enable;
+    assign gated = !clk && enabled;
+`endif
+endmodule
+
+
+// Latch open while the clock is low
+module cam_latch_low (
+    input  logic clk,
+    input  logic d,
+    output logic q
+);
+`ifdef CAM_KIT_CELLS
+    sg13g2_dllrq_1 latch (.D(d), .GATE_N(clk), .RESET_B(1'b1), .Q(q));
+`else
+    always_latch
+        if (!clk)
+            q = d;
+`endif
 endmodule

@@ -155,6 +155,9 @@ module cam_ctrl_tb;
                 slow_after[issued_count] = 1'b0;
                 issued_count++;
                 launched = 1'b1;
+            end else if (launched && key[3:0] == accepted_key[issued_count - 1][3:0]) begin
+                // the head launched at this edge counts this key among its next three
+                slow_after[issued_count - 1] = 1'b1;
             end
             if (accepted_count - issued_count > 4)
                 fail("model queue holds more than four keys");
@@ -257,7 +260,8 @@ module cam_ctrl_tb;
         end
         if (wle != wle_expected)
             fail($sformatf("wle %h, %h expected", wle, wle_expected));
-        if (wen != wen_expected || wd != wd_expected)
+        // wd is read only while wen drives the bit lines
+        if (wen != wen_expected || wen_expected && wd != wd_expected)
             fail($sformatf("wen/wd %b/%h, %b/%h expected", wen, wd, wen_expected, wd_expected));
 
         // check from the pins alone that no search is near an open word line
