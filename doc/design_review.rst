@@ -162,7 +162,7 @@ covers it.
      - the circuit fault slows the precharge past a transition: pre_n's pull-down pair drawn with a
        4 um channel gives Tprec 5.1 ns at ff_hot and 5.4 ns at ss_cold, so Eq. 2 gives m = 5 and the
        model's throughput leaves Eq. 1 for m = 3 by 35.8 % (tried by hand on a copy)
-     - faults check of fault_prech_weak on model_eq1; the clean model bench prints m
+     - faults check of fault_prech_weak on model_violations; the clean model bench prints m
    * - RV2
      - Under a layout fault only nets labelled in the top cell can be probed, so row decks that set
        the word by .ic inside the cells and time an inner ML1 give void runs.

@@ -25,124 +25,11 @@ package cam_model_pkg;
 endpackage
 
 
-// Issue rule of the input controller, fed from a trace that is never empty
-// The launch registers are those of rtl/cam_ctrl.sv: phase a launched at falling edges and
-// shown while the clock is high, phase b launched at rising edges.
-module cam_model_rule #(
-    parameter int M = 3,
-    parameter int KEYS = 65536,
-    parameter real CLOCK_TO_Q = 0.2
-) (
-    input  logic        clk,
-    input  logic        init,
-    output logic [3:0]  s1a,
-    output logic        v1a,
-    output logic [3:0]  s1b,
-    output logic        v1b,
-    output logic [11:0] s2a,
-    output logic [11:0] s2b
-);
-
-  logic [15:0] trace [KEYS];
-  int          length = 0;
-  int          head = 0;
-  int          hold = 0;
-  int          slow_issues = 0;
-  logic [3:0]  history [M];
-  logic        shown [M];
-  logic [15:0] key_a, key_b;
-
-  // Load the trace before init falls
-  task automatic load(input logic [15:0] key);
-    trace[length] = key;
-    length++;
-  endtask
-
-  // Decide one issue at an edge
-  function automatic logic issue_now();
-    logic conflict;
-    conflict = 1'b0;
-    for (int i = 0; i < M; i++)
-      if (shown[i] && history[i] == trace[head][3:0]) conflict = 1'b1;
-    return head < length && hold == 0 && !conflict;
-  endfunction
-
-  task automatic advance(output logic launch, output logic [15:0] launched);
-    logic slow;
-    launch = 1'b0;
-    launched = '0;
-    if (issue_now()) begin
-      launch = 1'b1;
-      launched = trace[head];
-      slow = 1'b0;
-      for (int i = 1; i <= M; i++)
-        if (head + i < length && trace[head + i][3:0] == trace[head][3:0]) slow = 1'b1;
-      hold = slow ? M : 0;
-      slow_issues += slow;
-      head++;
-    end else if (hold > 0) begin
-      hold--;
-    end
-    for (int i = M - 1; i > 0; i--) begin
-      history[i] = history[i - 1];
-      shown[i] = shown[i - 1];
-    end
-    history[0] = launched[3:0];
-    shown[0] = launch;
-  endtask
-
-  // Clear the queue state
-  task automatic clear();
-    head = 0;
-    hold = 0;
-    slow_issues = 0;
-    for (int i = 0; i < M; i++) begin
-      history[i] = '0;
-      shown[i] = 1'b0;
-    end
-  endtask
-
-  initial clear();
-
-  always @(posedge clk or posedge init)
-    if (init) begin
-      v1b <= 1'b0;
-      key_b <= '0;
-      s2b <= '0;
-    end else begin
-      logic        launch;
-      logic [15:0] launched;
-      advance(launch, launched);
-      v1b <= #CLOCK_TO_Q launch;
-      if (launch) key_b <= #CLOCK_TO_Q launched;
-      s2b <= #CLOCK_TO_Q v1a ? key_a[15:4] : s2a;
-    end
-
-  always @(negedge clk or posedge init)
-    if (init) begin
-      v1a <= 1'b0;
-      key_a <= '0;
-      s2a <= '0;
-    end else begin
-      logic        launch;
-      logic [15:0] launched;
-      advance(launch, launched);
-      v1a <= #CLOCK_TO_Q launch;
-      if (launch) key_a <= #CLOCK_TO_Q launched;
-      s2a <= #CLOCK_TO_Q v1b ? key_b[15:4] : s2b;
-    end
-
-  assign s1a = key_a[3:0];
-  assign s1b = key_b[3:0];
-
-endmodule
-
-
 // Core of the macro: search lines, words, self-precharge, outputs and power control
-// Each word's first segment evaluates T1ST after its search line settles and is captured at
-// the edge that ends its transition; its second segment takes ceil(T2ND / T) transitions from
-// that edge and its precharge TPREC from the edge that captures the match. A word searched
-// before its precharge has ended, or whose first segment misses its capture edge, answers x.
+// The pipeline is the array's: a key shown in transition t is captured at the edge that ends t
+// and answered at the edge that ends t+2, and its words precharge from that edge. A word
+// searched before its precharge has ended, a first segment that misses its setup and a second
+// segment that misses its answer edge are counted as violations and answer x.
 module cam_model_core #(
     parameter real T = 2.5,
     parameter real T1ST = 0.75,
@@ -181,9 +68,8 @@ module cam_model_core #(
 
   import cam_model_pkg::*;
 
-  localparam int SECOND = int'($ceil(T2ND / T));
-  localparam int PRECHARGE = int'($ceil(TPREC / T));
-  localparam int M = SECOND + PRECHARGE;
+  // Transitions from the first segment's capture to the answer, set by the issue chain
+  localparam int SECOND = 2;
   localparam int STAGES = SECOND + 1;
 
   // Stored words and the time each word is precharged again
@@ -212,6 +98,9 @@ module cam_model_core #(
 
   // Figures
   int violations = 0;
+  int precharge_violations = 0;
+  int first_violations = 0;
+  int second_violations = 0;
   int searches = 0;
 
   task automatic violation(input string text);
@@ -294,9 +183,12 @@ module cam_model_core #(
     for (int w = 0; w < 16; w++) begin
       if (unknown[s][w] || late[s][w] || (first[s][w] && !upper_seen[s])) begin
         result[w] = 1'bx;
+      end else if (first[s][w] && now - captured_at[s] < T2ND - 1e-6) begin
+        second_violations++;
+        violation($sformatf("word %0d second segment ends %0.3f ns after its answer edge", w,
+                            captured_at[s] + T2ND - now));
+        result[w] = 1'bx;
       end else if (first[s][w]) begin
-        if (now - captured_at[s] < T2ND - 1e-6)
-          violation($sformatf("word %0d second segment cut short", w));
         result[w] = upper[s] == word[w][15:4];
       end
       if (first[s][w] || late[s][w] || unknown[s][w])
@@ -308,10 +200,11 @@ module cam_model_core #(
     searches++;
   endtask
 
-  // Evaluate the first segment of every word for the key on the lines
+  // Evaluate the first segment of every word for the key shown from this edge
   // Icarus 13 evaluates $isunknown of a part-select of the word array wrongly here, so the
-  // nibble is copied first.
-  task automatic first_segment(input real lines_at);
+  // nibble is copied first. The precharge device is gated by en, which falls at every edge, so
+  // a word's precharge must end by the edge that shows its next key.
+  task automatic first_segment(input real edge_at);
     logic [3:0] low;
     for (int w = 0; w < 16; w++) begin
       low = word[w][3:0];
@@ -320,15 +213,17 @@ module cam_model_core #(
         continue;
       end
       if (low != nibble[0]) continue;
-      if (free_at[w] > lines_at + 1e-6) begin
-        violation($sformatf("word %0d searched %0.3f ns before its precharge ends", w, free_at[w] - lines_at));
+      if (free_at[w] > edge_at + 1e-6) begin
+        precharge_violations++;
+        if (free_at[w] > 1.0e29) violation($sformatf("word %0d searched while its last search is in flight", w));
+        else violation($sformatf("word %0d searched %0.3f ns before its precharge ends", w, free_at[w] - edge_at));
         unknown[0][w] = 1'b1;
       end else begin
         first[0][w] = 1'b1;
         free_at[w] = 1.0e30;
       end
     end
-    fall_at[0] = lines_at + T1ST;
+    fall_at[0] = edge_at + TSL + T1ST;
   endtask
 
   // Step every pipeline stage at each edge of the gated clock
@@ -340,6 +235,7 @@ module cam_model_core #(
       // capture the first segment of the transition that ends here
       if (valid[0]) begin
         if (fall_at[0] + TSETUP > now + 1e-6) begin
+          first_violations++;
           violation($sformatf("first segment ends %0.3f ns after its setup", fall_at[0] + TSETUP - now));
           late[0] = first[0];
           first[0] = '0;
@@ -380,7 +276,7 @@ module cam_model_core #(
     if (shown_valid === 1'b1) begin
       valid[0] = 1'b1;
       nibble[0] = shown_nibble;
-      first_segment(edge_at + TSL);
+      first_segment(edge_at);
     end else if (shown_valid !== 1'b0) begin
       violation("issue flag unknown");
       valid[0] = 1'b1;

@@ -11,8 +11,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
-SETUP_NS = 0.20
 RANDOM_KEYS, REPEAT_KEYS, REPEAT_SHARE = 40000, 20000, 0.3
+
+# The row deck forces its local lines from 25.2 ns to find the senses' trip points, so a
+# precharge crossing later than that is the probe's and not the precharge's.
+PROBE_NS = 25.2
+
+# detff_setup.sp prints 1000 ps and more when even a 200 ps setup failed
+SETUP_FAILED_PS = 900
+
+# Figures that the model prints once its run has completed
+MODEL_FIGURES = ["t1st_ns", "t1st_err_pct", "t2nd_ns", "tprec_ns", "m", "throughput_random_msps", "throughput_repeat_msps",
+                 "eq1_msps", "eq1_err_pct", "conventional_msps", "speedup", "serial_msps", "violations",
+                 "answer_errors"]
 
 
 class BenchError(Exception):
@@ -39,7 +50,8 @@ def cell_library(run_dir):
             lines.append(line)
         if head and head[0].lower() == ".ends":
             keep = True
-    for cell in ["cam_row", "ml_first", "self_prech", "lg_match", "sl_driver", "en_gen", "bl_driver", "wl_driver"]:
+    for cell in ["cam_row", "detff", "ml_first", "self_prech", "lg_match", "sl_driver", "en_gen", "bl_driver",
+                 "wl_driver"]:
         if cell not in seen:
             raise BenchError(f"the netlist holds no {cell}")
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -130,11 +142,16 @@ def write_traces(run_dir):
 
 
 def run_model(run_dir, parameters):
-    """Compile the model with the corner's figures and run both traces."""
+    """Compile the controller and the model with the corner's figures and run both traces.
+
+    Violations and wrong answers are figures that the rows judge, so they do not stop the bench;
+    a run that does not complete does.
+    """
     options = [f"-Pcam_model_tb.{name}={value:.6g}" for name, value in parameters.items()]
     command = ["iverilog", "-g2012", "-o", str(run_dir / "model.vvp")] + options
-    command += [str(ROOT / "model/cam_model.sv"), str(ROOT / "model/cam_model_tb.sv")]
-    print("compiling the model", flush=True)
+    command += [str(ROOT / name) for name in ["rtl/cam_ctrl.sv", "benches/cam_ctrl_cosim.sv", "model/cam_model.sv",
+                                              "model/cam_model_tb.sv"]]
+    print("compiling the controller and the model", flush=True)
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
@@ -143,8 +160,12 @@ def run_model(run_dir, parameters):
                              f"+repeat={run_dir / 'repeat.trace'}"], capture_output=True, text=True, timeout=1800)
     (run_dir / "model.log").write_text(result.stdout + result.stderr)
     print(result.stdout, end="", flush=True)
-    if result.returncode != 0 or "FATAL" in result.stdout or "$finish called" not in result.stdout:
-        raise BenchError("the model run failed, see model.log")
+    if result.returncode != 0 or "FATAL" in result.stdout or "model run complete" not in result.stdout:
+        raise BenchError("the model run did not complete, see model.log")
+    printed = {found.group(1) for found in map(MEASURE.match, result.stdout.splitlines()) if found}
+    missing = [name for name in MODEL_FIGURES if name not in printed]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
 
 
 def main():
@@ -156,48 +177,66 @@ def main():
     values, failed = simulate(run_dir, "t1st", "benches/t1st.sp")
     t1st_transient = need(values, failed, "t1st_ns", "t1st")
 
+    # second segment and precharge of the row's own logic
+    # The deck's own t_mraw reads a match that never comes as one at 25 ns, so the match is
+    # timed again on mraw itself. The precharge of search 1 opens at the clock rise near
+    # 12.725 ns. Its level is ML1's at the first clock edge after ML1 reaches 0.9 VDD, where en
+    # falls and the precharge device turns off.
+    extra = [
+        ".meas tran t_sl trig v(clk) val={vdd/2} fall=1 td=4.5n targ v(sl0) val={vdd/2} rise=1 td=4.5n",
+        ".meas tran t_match trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(mraw) val={vdd/2} rise=1 td=9.9n",
+        ".meas tran pre_edge_at when v(clk)={vdd/2} rise=1 td=12.6n",
+        ".meas tran ml1_pre_at when v(xrow.ml1)={0.9*vdd} rise=1 td=12.8n",
+        ".meas tran lml0_pre_at when v(lml0)={0.9*vdd} rise=1 td=12.8n",
+        ".meas tran lml1_pre_at when v(lml1)={0.9*vdd} rise=1 td=12.8n",
+        ".meas tran lml2_pre_at when v(lml2)={0.9*vdd} rise=1 td=12.8n",
+    ]
+    edges = [("fall", 13.5), ("rise", 16.0), ("fall", 18.5), ("rise", 21.0), ("fall", 23.5)]
+    for index, (direction, after) in enumerate(edges):
+        extra.append(f".meas tran edge{index}_at when v(clk)={{vdd/2}} {direction}=1 td={after}n")
+        extra.append(f".meas tran ml1_edge{index} find v(xrow.ml1) when v(clk)={{vdd/2}} {direction}=1 td={after}n")
+    values, failed = simulate(run_dir, "row", "benches/unit/row_logic.sp", extra)
+    row = {name: need(values, failed, name, "row")
+           for name in ["t_sl", "t_match", "t_en_pre", "pre_edge_at", "ml1_pre_at", "lml0_pre_at", "lml1_pre_at",
+                        "lml2_pre_at"]}
+    ended = max(row[name] for name in ["ml1_pre_at", "lml0_pre_at", "lml1_pre_at", "lml2_pre_at"])
+    if ended > PROBE_NS * 1e-9:
+        raise BenchError(f"row: the precharge of search 1 does not reach 0.9 VDD before {PROBE_NS} ns")
+    tprec = 1e9 * (ended - row["pre_edge_at"])
+    v_pre = None
+    for index in range(len(edges)):
+        if need(values, failed, f"edge{index}_at", "row") > row["ml1_pre_at"]:
+            v_pre = need(values, failed, f"ml1_edge{index}", "row")
+            break
+    if v_pre is None:
+        raise BenchError(f"row: no clock edge after ML1 reaches 0.9 VDD and before {PROBE_NS} ns")
+
+    # setup of the row's flip-flops at the corner
+    values, failed = simulate(run_dir, "setup", "benches/unit/detff_setup.sp")
+    setup_ps = need(values, failed, "setup_ps", "setup")
+    if not 0 < setup_ps < SETUP_FAILED_PS:
+        raise BenchError(f"setup: no capture with the data 200 ps ahead (setup_ps = {setup_ps:.0f})")
+    setup = 1e-3 * setup_ps
+    t2nd = 1e9 * row["t_match"] + setup
+
     # discharge current, ML1 capacitance and compare delay of the same row
     simulate(run_dir, "chain", "model/decks/chain.sp")
-    i_chain = 1e6 * harmonic_current(run_dir / "chain.dat", 0.1 * vdd, vdd)
+    i_chain = 1e6 * harmonic_current(run_dir / "chain.dat", 0.1 * vdd, v_pre)
     values, failed = simulate(run_dir, "ml1_cap", "model/decks/ml1_cap.sp")
     c_ml1 = need(values, failed, "c_ml1_ff", "ml1_cap")
     values, failed = simulate(run_dir, "compare", "model/decks/compare.sp")
     t_compare = need(values, failed, "t_compare_ns", "compare")
 
-    # second segment and precharge of the row's own logic
-    extra = [
-        ".meas tran t_sl trig v(clk) val={vdd/2} fall=1 td=4.5n targ v(sl0) val={vdd/2} rise=1 td=4.5n",
-        ".meas tran t_ff1 trig v(clk) val={vdd/2} td=0.3n rise=2 targ v(ff1) val={vdd/2} rise=1 td=7.8n",
-        ".meas tran t_edge_en trig v(clk) val={vdd/2} rise=1 td=12.6n targ v(en) val={vdd/2} rise=1 td=12.6n",
-        "vlate_pre late_pre 0 pwl(0 0 28.3n 0 28.35n {vdd})",
-        "bml1_pre ml1_pre 0 v='max(v(xrow.ml1), v(late_pre))'",
-        "blml0_pre lml0_pre 0 v='max(v(lml0), v(late_pre))'",
-        "blml1_pre lml1_pre 0 v='max(v(lml1), v(late_pre))'",
-        "blml2_pre lml2_pre 0 v='max(v(lml2), v(late_pre))'",
-        ".meas tran t_ml1_pre trig v(en) val={vdd/2} rise=1 td=12.8n targ v(ml1_pre) val={0.9*vdd} rise=1 td=12.8n",
-        ".meas tran t_lml0_pre trig v(en) val={vdd/2} rise=1 td=12.8n targ v(lml0_pre) val={0.9*vdd} rise=1 td=12.8n",
-        ".meas tran t_lml1_pre trig v(en) val={vdd/2} rise=1 td=12.8n targ v(lml1_pre) val={0.9*vdd} rise=1 td=12.8n",
-        ".meas tran t_lml2_pre trig v(en) val={vdd/2} rise=1 td=12.8n targ v(lml2_pre) val={0.9*vdd} rise=1 td=12.8n",
-    ]
-    values, failed = simulate(run_dir, "row", "benches/unit/row_logic.sp", extra)
-    figure = {name: 1e9 * need(values, failed, name, "row")
-              for name in ["t_sl", "t_ff1", "t_mraw", "t_edge_en", "t_en", "t_en_pre", "t_ml1_pre", "t_lml0_pre",
-                           "t_lml1_pre", "t_lml2_pre"]}
-    t_en_sense = need(values, failed, "t_en_sense_ns", "row")
-    t2nd = figure["t_mraw"] + SETUP_NS
-    tprec = figure["t_edge_en"] + max(figure[name] for name in ["t_ml1_pre", "t_lml0_pre", "t_lml1_pre", "t_lml2_pre"])
-    t_second = figure["t_en"] + t_en_sense + (figure["t_mraw"] - figure["t_ff1"]) + SETUP_NS
-
     # block figures of the corner
     for name, value in [("i_chain_ua", i_chain), ("c_ml1_ff", c_ml1), ("t_compare_ns", t_compare),
-                        ("t_sl_ns", figure["t_sl"]), ("t_en_pre_ns", figure["t_en_pre"]),
-                        ("t_second_ns", t_second)]:
+                        ("t_sl_ns", 1e9 * row["t_sl"]), ("t_en_pre_ns", 1e9 * row["t_en_pre"]),
+                        ("t_match_ns", 1e9 * row["t_match"])]:
         print(f"{name} = {value:.4f}")
 
     write_traces(run_dir)
-    run_model(run_dir, {"T": 2.5, "VDD": vdd, "V_PRE": vdd, "C_ML1": c_ml1, "I_CHAIN": i_chain,
-                        "T_COMPARE": t_compare, "T2ND": t2nd, "TPREC": tprec, "TSL": figure["t_sl"],
-                        "TSETUP": SETUP_NS, "T_SECOND": t_second, "T1ST_TRANSIENT": t1st_transient})
+    run_model(run_dir, {"T": 2.5, "VDD": vdd, "V_PRE": v_pre, "C_ML1": c_ml1, "I_CHAIN": i_chain,
+                        "T_COMPARE": t_compare, "T2ND": t2nd, "TPREC": tprec, "TSL": 1e9 * row["t_sl"],
+                        "TSETUP": setup, "T1ST_TRANSIENT": t1st_transient})
     return 0
 
 

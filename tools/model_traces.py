@@ -34,6 +34,12 @@ def main():
     write(folder, "one_slow", "the first two keys share nibble 1, every other nibble differs from its neighbours",
           words, one)
 
+    # key 12 takes key 9's nibble, so key 9 has it in its third follower
+    third = list(one)
+    third[12] = (third[12] & 0xFFF0) | (third[9] & 15)
+    write(folder, "third_follower", "as one_slow, and key 12 repeats the nibble of key 9, three keys ahead",
+          words, third)
+
     # a key that is not hexadecimal
     (folder / "garbled.txt").write_text("# a trace with a key that is not hexadecimal (written by tools/model_traces.py)\n"
                                         "word 0 1234\nkey 12G4\n")

@@ -42,8 +42,11 @@ MODEL_FIGURES = [
     ("throughput_repeat_msps", "repeated-nibble keys (Msearch/s)"),
     ("eq1_msps", "Eq. 1, k = 4, m = 3 (Msearch/s)"),
     ("eq1_err_pct", "random keys against Eq. 1 (%)"),
-    ("conventional_msps", "non-overlapped search (Msearch/s)"),
+    ("conventional_msps", "non-overlapped search, 1 + m transitions (Msearch/s)"),
     ("speedup", "speed-up on random keys"),
+    ("serial_msps", "self-timed search in series, for information (Msearch/s)"),
+    ("violations", "core violations on both traces"),
+    ("answer_errors", "wrong or missing answers on both traces"),
 ]
 FLOW_FIGURES = [
     ("area_um2", "routed standard-cell area (um2)"),

@@ -9,7 +9,7 @@ TOOL = Path(__file__).resolve().parents[2] / "tools/results_table.py"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 MODEL = ["i_chain_ua", "c_ml1_ff", "t_compare_ns", "t1st_ns", "t1st_transient_ns", "t1st_err_pct", "t2nd_ns",
          "tprec_ns", "m", "throughput_random_msps", "throughput_repeat_msps", "eq1_msps", "eq1_err_pct",
-         "conventional_msps", "speedup"]
+         "conventional_msps", "speedup", "serial_msps", "violations", "answer_errors"]
 FLOW = ["area_um2", "leakage_uw", "switched_pf", "slack_slow_ns", "slack_fast_ns", "violations"]
 failures = 0
 
