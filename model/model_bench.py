@@ -21,9 +21,9 @@ PROBE_NS = 25.2
 SETUP_FAILED_PS = 900
 
 # Figures that the model prints once its run has completed
-MODEL_FIGURES = ["t1st_ns", "t1st_err_pct", "t2nd_ns", "tprec_ns", "m", "throughput_random_msps", "throughput_repeat_msps",
-                 "eq1_msps", "eq1_err_pct", "conventional_msps", "speedup", "serial_msps", "violations",
-                 "answer_errors"]
+MODEL_FIGURES = ["t1st_ns", "t1st_err_pct", "t2nd_ns", "tprec_ns", "m", "throughput_random_msps",
+                 "throughput_repeat_msps", "eq1_msps", "eq1_err_pct", "conventional_msps", "speedup",
+                 "serial_msps", "violations", "answer_errors"]
 
 
 class BenchError(Exception):
