@@ -470,22 +470,29 @@ Curves
 The real-number model
 ---------------------
 
-The model (model/cam_model.sv) is the pipeline of the macro with its four times as real
-parameters of the corner: the transition T, the first-segment evaluate time T1st, the second
-segment's time T2nd and the precharge time Tprec. T1st follows from the discharge of the match line,
+The model (model/cam_model.sv) is the word core of the macro with its times as real parameters of
+the corner: the transition T, the first-segment evaluate time T1st, the second segment's time T2nd
+and the precharge time Tprec. T1st follows from the discharge of the match line,
 
    T1st = t_compare + C_ML1 (V_pre - 0.1 VDD) / I_chain,
 
-where I_chain is the mean discharge current of a matching chain over that swing (less the keeper's),
-C_ML1 the capacitance of ML1 and the chain nodes above the ground-end bit, and t_compare the delay
-from a search line to its compare node. Each comes from a short simulation of the extracted row at
-the corner (model/decks). T2nd (mlr1's capturing edge to the match at its flip-flop, plus the
-flip-flop's 0.20 ns setup) and Tprec (the edge that starts the precharge to ML1 and the three local
-lines at 0.9 VDD) come from the row logic deck on the same row. m follows from Eq. 2 of the paper
-with T as the unit, m = ceil(T2nd / T) + ceil(Tprec / T), and the model's controller and words run
-with that m. The non-overlapped search that the speed-up compares with runs one search at a time in
-a cycle of the search-line settling, T1st, the setup, the second segment's delay (en, the local
-senses, the and3 and the setup) and Tprec.
+where V_pre is the level of ML1 at the first clock edge after its precharge reaches 0.9 VDD,
+I_chain the mean discharge current of a matching chain over that swing (less the keeper's), C_ML1
+the capacitance of ML1 and the chain nodes above the ground-end bit, and t_compare the delay from a
+search line to its compare node. Each comes from a short simulation of the extracted row at the
+corner (model/decks). T2nd (mlr1's capturing edge to the match at its flip-flop, plus the
+flip-flop's setup from the DETFF setup deck) and Tprec (the edge that starts the precharge to ML1
+and the three local lines at 0.9 VDD) come from the row logic deck on the same row. m follows from
+Eq. 2 of the paper with T as the unit, m = ceil(T2nd / T) + ceil(Tprec / T).
+
+The controller's own RTL drives the core, with a request at every edge that it accepts. It keeps
+m = 3 whatever the corner, so a corner whose m exceeds 3 does not run slower: the core counts every
+word searched before its precharge ends, every first segment that ends after its setup and every
+second segment that ends after its answer edge as a violation, and answers x for the words
+concerned. The non-overlapped search that the speed-up compares with is the same array on the same
+clock, with every key waiting until the word pipeline is empty, 1 + m transitions a key. A
+self-timed search in series (search line, T1st, T2nd with its one setup, Tprec) is printed beside it
+for information only, because the array cannot run that way.
 
 .. model begin
 

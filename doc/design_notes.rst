@@ -427,41 +427,90 @@ all sixteen rows, so every cell loads the rising lines.
 Model
 -----
 
-The real-number model (``model/cam_model.sv``) runs the controller's rule and the sixteen words on
-real times of the corner, and ``model/model_bench.py`` takes those times from short simulations of
-the extracted row. T1st is not read off a transient. It follows from the model's equation,
-T1st = t_compare + C_ML1 (VDD - 0.1 VDD) / I_chain, with three figures of the row:
+The real-number model (``model/cam_model.sv``) is the word core of the macro on real times of the
+corner: the search lines and, for each of the sixteen words, the first segment, the second segment
+and the self-precharge. The controller's own RTL drives it (``rtl/cam_ctrl.sv`` inside
+``benches/cam_ctrl_cosim.sv``, clocked by the core's gated clock and reset by its init, wired as in
+the controller testbench), so the throughput is the controller's. ``model/model_bench.py`` takes
+the times from short simulations of the extracted row and its logic at the corner. T1st is not read
+off a transient. It follows from the model's equation, T1st = t_compare + C_ML1 (V_pre - 0.1 VDD) /
+I_chain, with three figures of the row:
 
 - I_chain, the discharge current of a matching chain less the keeper's, from a .dc sweep of ML1
   forced by a source with key 0x5 on the lines (``model/decks/chain.sp``). The mean is taken over
-  1/I, so that C_ML1 ΔV / I_chain is the discharge time of a fixed capacitance.
+  1/I from 0.1 VDD to V_pre, so that C_ML1 ΔV / I_chain is the discharge time of a fixed
+  capacitance.
 - C_ML1, from the charge that a source delivers while it ramps ML1 to 0.1 VDD and back with the
   ground-end bit mismatched, so that the three chain nodes above it move with ML1
   (``model/decks/ml1_cap.sp``). The keeper's current flows the same way in both ramps and cancels.
 - t_compare, from each first-segment line at 0.5 VDD to its compare node at 0.5 VDD, driven by the
   search-line drivers from idle to the key (``model/decks/compare.sp``).
 
-T2nd is the time from mlr1's capturing edge to the match at its flip-flop plus 0.20 ns of setup,
-and Tprec the time from the edge that opens the precharge to ML1 and the three local lines at
-0.9 VDD, both from the row logic deck run on the same row with a few more measures. The bench then
-compiles the model with these figures and runs 40,000 uniform random keys and 20,000 keys whose
-nibble repeats one of the last three with a share of 0.3, all from seed 2026.
+The other times come from the row logic deck (``benches/unit/row_logic.sp``), run on the same row
+with a few more measures that leave its own unchanged, and from the DETFF setup deck:
+
+- T2nd is the time from mlr1's capturing edge to the match at its flip-flop (mraw at 0.5 VDD), plus
+  the setup. The deck's own match time reads a match that never comes as one at 25 ns, so the bench
+  times mraw itself.
+- The setup cannot come from the row logic deck, which runs one data timing. It is the DETFF setup
+  deck's figure (``benches/unit/detff_setup.sp``, the worst of both edges and both data directions,
+  12 s of analysis) run at the corner. It replaces a constant 0.20 ns, and the bench stops if even
+  200 ps of setup failed.
+- Tprec is the time from the clock edge that opens search 1's precharge to the last of ML1 and the
+  three local lines at 0.9 VDD.
+- V_pre, the level that a key reusing the word starts from, is ML1's level at the first clock edge
+  after it reaches 0.9 VDD, where en falls and the precharge device turns off. It replaces VDD.
+
+Every time is measured on the node itself. A measure that finds no crossing stops the bench, and so
+does a precharge crossing after 25.2 ns, where the deck's trip-point probe starts to force the local
+lines. Before, a source rising at 28.3 ns was taken as the larger of it and each line, which turned
+a precharge that never ended into about 15 ns.
+
+The bench writes 40,000 uniform random keys and 20,000 keys whose nibble repeats one of the last
+three with a share of 0.3, all from seed 2026. Each trace runs from reset with a request at every
+edge that the controller accepts: the testbench shows the next key with sreq high after each edge
+and moves on when an edge finds sreq and ready high. Every answer is checked against the stored
+words. The pipeline of the core is the array's, answered at the edge that ends t+2, and the core
+counts three kinds of violation:
+
+================== ========================================================= =====================
+violation          counted when                                              Eq. 2 term it guards
+================== ========================================================= =====================
+precharge          a word's nibble is shown at an edge earlier than its last ceil(Tprec / T) = 1
+                   answer edge plus Tprec
+first segment      search line, T1st and setup end after the capturing edge  T1st fits T
+second segment     T2nd ends after the answer edge, two transitions after    ceil(T2nd / T) = 2
+                   the capture
+================== ========================================================= =====================
+
+The precharge device is gated by en, which falls at every edge, so a precharge must end by the
+edge that shows the word's next key. The controller keeps m = 3 at every corner, so a corner whose
+Eq. 2 gives m > 3 runs at the same rate and shows up as violations, and the words concerned answer
+x. Violations and wrong answers are figures: the bench prints every figure and exits 0 once the
+model run has completed, and the rows model_violations and model_answer_errors (at most 0, every
+corner) judge them.
+
+The speed-up compares with the same array on the same clock without overlap: every key waits until
+the word pipeline is empty, 1 + m transitions with m from Eq. 2 at the corner, so 100 Msearch/s at
+m = 3. The self-timed search in series (search line, T1st, T2nd with its one setup, Tprec) is
+printed beside it for information only, because T2nd counts from a clock edge and the precharge
+counts edges, so the array cannot run that way.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (``signoff sim`` of model, commit e604cf3)
+   * - figure (``signoff sim`` of model, commit a5120a9, today's controller)
      - tt
      - ss_cold
      - ff_hot
      - sf_cold
      - fs_hot
    * - I_chain (uA)
-     - 22.56
-     - 11.25
-     - 31.74
-     - 12.66
-     - 30.24
+     - 22.53
+     - 11.23
+     - 31.70
+     - 12.64
+     - 30.21
    * - C_ML1 (fF)
      - 10.25
      - 9.71
@@ -474,43 +523,102 @@ nibble repeats one of the last three with a share of 0.3, all from seed 2026.
      - 0.018
      - 0.030
      - 0.024
+   * - V_pre (V)
+     - 1.200
+     - 1.080
+     - 1.320
+     - 1.080
+     - 1.320
+   * - setup (ps)
+     - 51.5
+     - 92.2
+     - 41.2
+     - 61.9
+     - 41.4
    * - T1st, model against the row's transient (ns)
-     - 0.517 / 0.502
-     - 0.885 / 0.912
+     - 0.518 / 0.502
+     - 0.887 / 0.912
      - 0.419 / 0.403
-     - 0.794 / 0.814
+     - 0.795 / 0.814
      - 0.438 / 0.421
    * - T2nd, Tprec (ns)
-     - 2.91, 0.96
-     - 3.19, 1.45
-     - 2.76, 0.70
-     - 3.00, 1.16
-     - 2.86, 0.86
+     - 2.76, 0.96
+     - 3.08, 1.45
+     - 2.61, 0.70
+     - 2.86, 1.16
+     - 2.70, 0.86
    * - m
      - 3
      - 3
      - 3
      - 3
      - 3
-   * - non-overlapped search (Msearch/s)
-     - 267.4
-     - 167.9
-     - 352.6
-     - 204.5
-     - 304.1
+   * - violations, wrong answers
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - self-timed search in series (Msearch/s)
+     - 218.3
+     - 167.2
+     - 252.3
+     - 190.8
+     - 232.6
 
-With m = 3 at every corner the model gives 261.6 Msearch/s on the random keys, 0.055 % from the
-261.8 of Eq. 1 (17.6 % of the keys start a slow gap against 17.6 % in the equation), and 179.7 on
-the repeated nibbles. The throughput depends on the corner only through m, so a faster corner
-gains nothing. Against the non-overlapped search the speed-up runs from 0.74 at ff_hot to 1.56 at
-ss_cold: at the fast corners a search of the whole word in series takes 2.8 to 3.7 ns, shorter than
-the 3.8 ns average that the slow gaps of random keys cost. The stretch row (1.4 at least) is met
-only at ss_cold. The bench took 3 minutes of CPU at tt.
+The throughput does not depend on the corner, because the controller sets every issue time. With
+today's controller the random keys give 279.63 Msearch/s at every corner, 6.82 % from the
+261.77 Msearch/s of Eq. 1, so model_eq1 fails, and the repeated nibbles give 192.89 Msearch/s. The
+controller decides a head from the keys queued before its launch edge, and with a request at every
+edge its third follower arrives at that edge: 13.2 % of the answers come four transitions after the
+one before, against 17.6 % in the equation, and 3.4 % two transitions after, where a repeat at
+distance three waits one transition for its word. A copy of the controller that also compares the
+key accepted at the launch edge with the launching head, made under build/ to check the model and
+not committed, gives 261.63 Msearch/s on the random keys (0.053 % from Eq. 1, 17.6 % of the gaps four
+transitions long) and 179.74 Msearch/s on the repeated nibbles, at tt, ss_cold, ff_hot, sf_cold and
+fs_hot (``signoff sim`` of model on a copy of commit a5120a9 with that controller). The speed-up is
+2.80 with today's controller and 2.62 with the copy, against the stretch row's 1.4.
 
 The planted fault fault_prech_weak draws pre_n's pull-down pair with a 4 um channel. It slows en to
-pre_n from 0.06 to 1.88 ns at ff_hot, the precharge misses its transition and ends 5.1 ns after
-its edge (5.4 ns at ss_cold), so Eq. 2 gives m = 5 and the model leaves Eq. 1 by 35.8 %. A 3 um
-channel was too little: at ff_hot the precharge still ended in 2.17 ns and m stayed 3.
+pre_n from 0.06 to 1.88 ns at ff_hot, so the precharge misses its transition. mlr1 captures ML1
+still low and the word stays busy, and the precharge goes on into the next transition against the
+reusing key's discharge. On a copy of commit a5120a9 with the patch (``signoff sim`` of model,
+today's controller) the bench completes at every corner:
+
+================================ ====== ======= ====== ======= ======
+figure                           tt     ss_cold ff_hot sf_cold fs_hot
+================================ ====== ======= ====== ======= ======
+Tprec (ns)                       5.22   5.37    5.14   4.63    5.29
+m                                5      5       5      4       5
+violations (all precharge)       15,475 15,475  15,475 10,118  15,475
+wrong answers                    10,685 10,685  10,685 6,994   10,685
+================================ ====== ======= ====== ======= ======
+
+The throughput stays at 279.63 Msearch/s, so the fault now fails model_violations (and
+model_answer_errors) rather than model_eq1. A 3 um channel was too little: at ff_hot the precharge
+still ended in 2.17 ns and m stayed 3.
+
+``tests/model/run.sh`` runs the controller and the model on short traces written by
+``tools/model_traces.py`` with fixed figures (T2nd 3.0 ns and Tprec 1.0 ns unless a case sets
+them), and checks each figure within 0.01:
+
+============================================== ============================================
+case                                           expected
+============================================== ============================================
+nibbles cycling through 0 to 15                400 Msearch/s, speed-up 4.0 against 100
+one nibble throughout                          100 Msearch/s
+the first two keys share a nibble (one_slow)   364.706 Msearch/s (31 gaps in 34 transitions)
+as one_slow, key 12 with key 9's nibble        335.135 Msearch/s (31 gaps in 37 transitions)
+Eq. 1 for k = 4, m = 3                         261.767 Msearch/s
+one nibble, Tprec 2.6 ns (m = 4)               100 Msearch/s, 31 precharge violations a run
+one nibble, T2nd 5.3 ns                        32 second-segment violations a run
+one nibble, t_compare 1.9 ns                   32 first-segment violations a run
+a missing trace, a key that is not hexadecimal refused
+============================================== ============================================
+
+The case with key 12 is a listed miss with today's controller, which gives 354.286 Msearch/s (one
+transition lost, not three), and passes with the copy described above. The script counts a listed
+miss apart and says when one passes.
 
 Input controller
 ----------------
@@ -1100,6 +1208,27 @@ Extracted names in the model bench's decks
    (xrow.xb0_d) where the schematic uses dots. signoff rewrites these names in the decks that it
    runs, so the bench script now rewrites every name under xrow the same way.
 
+A precharge past its transition that the model let pass
+   The core first compared the end of a word's precharge with the time at which its next key's
+   lines settle. With a Tprec of 2.6 ns, which gives m = 4, a trace of one nibble under the
+   controller's m = 3 then raised no violation, because the check allowed Tprec up to T plus the
+   line settling. The precharge device is gated by en and stops at the edge, so the check now
+   takes that edge, and the same case gives 31 violations a run.
+
+A slow second segment that delayed the answers
+   The core set its pipeline depth from ceil(T2nd / T), so a T2nd past two transitions would have
+   answered a transition late instead of being counted. The array's issue chain answers two
+   transitions after the capture whatever T2nd is, so the depth is now fixed at that and a late
+   second segment is a violation.
+
+The precharge level under the planted fault
+   Under fault_prech_weak the row logic deck at ff_hot shows ML1 at about 0.3 V at the edge that
+   ends the precharge transition (``signoff sim`` of row_logic on a copy with the patch), because
+   the precharge goes on into the next transition. Taken at that edge, V_pre would have left too
+   few points of the chain's current sweep between 0.1 VDD and V_pre, and the bench would have
+   stopped with a void run. V_pre is taken at the first edge after ML1 reaches 0.9 VDD instead,
+   where the precharge device turns off.
+
 CPU time
 --------
 
@@ -1146,3 +1275,9 @@ drain deck's post script adds a settled run of 31 s at each of its corners. mlma
 ``uic`` and takes 18 to 32 s a sample, and row_logic 61 to 88 s. None of them outlasts a
 whole-macro search run, so the wall time is still set by the search, hazard and wake runs. The clean-clone
 CI run of commit 2375a73 took 3704 s (62 minutes) on 8 cores, the faults check 117 s of it.
+
+The model bench through the controller takes 2 min 46 s to 3 min 18 s of CPU a corner
+(``signoff sim`` of model on commit a5120a9, today's controller, the copy and the fault alike). At
+tt the t1st deck takes 49 s of analysis, the row logic deck 63 s, the DETFF setup deck 12 s,
+ml1_cap and compare 21 s, and Icarus 19 s to compile and run both traces. fault_prech_weak reruns it at the
+five corners, about 15 minutes of CPU in the faults check.
