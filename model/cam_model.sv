@@ -155,7 +155,8 @@ module cam_model_core #(
     parameter real GATE = 0.1,
     parameter real INIT = 0.2,
     parameter real ISOLATE = 0.1,
-    parameter real WORD_LINE = 0.1
+    parameter real WORD_LINE = 0.1,
+    parameter real WRITE_TIME = 1.0
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -391,15 +392,45 @@ module cam_model_core #(
   endtask
 
   // Write the words whose line is open while the bit lines are driven
+  // A write is the time a word line is open with wen high, and the cell must see its final data
+  // for WRITE_TIME of it. wd moving inside a write starts that time again, so a write cut short or
+  // whose data moves late leaves the word unknown.
   logic [15:0] word_line;
+  logic [15:0] writing = '0;
+  logic [15:0] moved = '0;
+  real         write_start [16];
   assign #WORD_LINE word_line = wle & {16{clkg}} & ~{16{pd | waking}};
 
   always @(word_line, wen, wd)
-    for (int w = 0; w < 16; w++)
+    for (int w = 0; w < 16; w++) begin
+      logic open;
+      open = word_line[w] === 1'b1 && wen === 1'b1;
+
+      // start a write, or start its time again when the data moves
+      if (open && !writing[w]) begin
+        writing[w] = 1'b1;
+        moved[w] = 1'b0;
+        write_start[w] = $realtime;
+      end else if (open && wd !== word[w]) begin
+        moved[w] = 1'b1;
+        write_start[w] = $realtime;
+      end
+
       if (word_line[w] !== 1'b0) begin
         if (free_at[w] > $realtime + 1e-6) violation($sformatf("word %0d written while a search uses it", w));
-        if (word_line[w] === 1'b1 && wen === 1'b1) word[w] = wd;
+        if (open) word[w] = wd;
         else if (word_line[w] === 1'bx || wen === 1'bx) word[w] = 'x;
       end
+
+      // end a write, leaving the word unknown if its data was not held long enough
+      if (!open && writing[w]) begin
+        writing[w] = 1'b0;
+        if ($realtime - write_start[w] < WRITE_TIME - 1e-6) begin
+          violation($sformatf("word %0d half-written (%0.3f ns %0s)", w, $realtime - write_start[w],
+                              moved[w] ? "after its data moved" : "with its line open"));
+          word[w] = 'x;
+        end
+      end
+    end
 
 endmodule
