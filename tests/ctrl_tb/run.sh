@@ -33,8 +33,14 @@ fi
 
 # Check that every figure was printed
 missing=0
-for name in checked failures x_outputs drain_cycles; do
+for name in checked failures x_outputs drain_cycles ready_low_edges write_resets; do
   if ! grep -Eq "^$name = [0-9]+$" "$out/ctrl_tb.log"; then
+    echo "ctrl_tb: figure $name missing"
+    missing=1
+  fi
+done
+for name in wake_cycles wake_ready_cycles; do
+  if ! grep -Eq "^$name = [0-9]+\.[0-9]+$" "$out/ctrl_tb.log"; then
     echo "ctrl_tb: figure $name missing"
     missing=1
   fi
