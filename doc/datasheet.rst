@@ -101,6 +101,19 @@ Reset
 rst empties the queue and the word pipelines, forces every match line to precharge and keeps the
 stored words. A search in flight when rst rises gets no answer. Release rst at a clock edge.
 
+A write that has been accepted is either completed or dropped by rst, never left half done. The
+macro commits the write at the falling edge of clk after which ready returns to 1, and the word is
+written in the clock-high phase that follows the next rising edge. If rst rises before that rising
+edge, the write is dropped and the word keeps its old contents. If rst rises at that rising edge or
+later, the write is completed, because the macro closes an open word line only while clk is low.
+So if a write must survive a reset, raise rst no earlier than the first rising edge after ready
+returns to 1. While sleep is 1, ready stays 0 and does not show the commit edge, so write the word
+again if you reset the macro during a drain.
+
+Note that the controller in this release closes the word line as soon as rst rises, so rst raised
+0.1 to 0.8 ns after that rising edge leaves the word unknown (``bash tests/ctrl_tb/run.sh`` at
+commit 9a5544f, the RTL with the model's core and a 1 ns write time; 1.2 ns and later completes).
+
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -557,6 +557,100 @@ every whole-macro fixture and in the pwr_ctrl deck: a resistor for the leakage, 
 cells, and the switched capacitance charged once a cycle by clkg through four kit buffers, so that
 the load follows the gated clock and stops in power-down.
 
+Controller testbench
+~~~~~~~~~~~~~~~~~~~~
+
+ctrl_tb (``tests/ctrl_tb/ctrl_tb.sv``) runs rtl/cam_ctrl.sv through its co-simulation wrapper
+around the model's core in Icarus and scores every clock edge against its own golden memory and
+queue. It holds the controller to the behaviour of the lean controller, so the rules below are
+those of that design:
+
+- Issue rule (k = 4, m = 3). A head launched at edge x is in slow mode if one of its next three
+  followers has its low nibble, a key accepted at x included, and the next launch then comes no
+  earlier than x + 4.
+- Write. A write accepted at a rising edge sets its word line at the first falling edge with no key
+  waiting and no launch in the three edges before. The golden memory takes the word at the rising
+  edge after that one, unless rst is high there, in which case the write is dropped. wle, wen and
+  wd are checked against that edge.
+- ready. Awake (rst, init and sleep low at this edge and the one before), ready must be 1 with no
+  write pending and fewer than four keys waiting, and 0 otherwise. A run of ready low while awake
+  may last 4 edges, or 4q + 5 behind a pending write with q keys waiting.
+- Drain and wake. Power-down must follow the first edge that sees sleep within 4q + 6 edges, or
+  4q + 9 with a write held. ready must be 1 at the third edge after power-down ends, and the first
+  search answered within 4 clock cycles of the fall of sleep.
+
+The core model writes a word only if its line is open with wen high for a write time (WRITE_TIME,
+1 ns) after the last change of wd. A shorter write leaves the word unknown and counts a violation,
+so a cut write shows as unknown answers and in the model's violation count.
+
+The first six phases are the earlier ones (load, full-rate uniform keys, repeated nibbles, writes,
+sleep and wake behind slow keys and a write, reset at each stage, refused requests). Five more were
+added:
+
+=========================================== ============================================== =======
+phase                                       sequence                                       cases
+=========================================== ============================================== =======
+7, sleep withdrawn                          0 to 5 keys of one nibble, a write or none,    57
+                                            sleep held 1 to 6 edges and lowered before
+                                            power-down; no init may follow
+8, reset while asleep                       rst raised and released asleep, sleep falling  16
+                                            under rst, rst raised with the clock stopped
+                                            low, rst during the drain
+9, clock stopped with keys queued           stopped low and high for 2 to 151 cycles with  24
+                                            keys waiting and a request held, a write
+                                            pending in a third of them
+10, reset with a write pending              rst right after acceptance, and 1.4, 1.0 and   26
+                                            0.5 ns before to 0.1 to 4.0 ns after the
+                                            rising edge that opens the word line, with no
+                                            key or 3 slow keys ahead
+11, wake                                    sleep falling at 11 points of the cycle with   11
+                                            a search held
+=========================================== ============================================== =======
+
+Note that the load phase writes back to back, so the next write is accepted at the rising edge
+that opens the previous word line. The bit lines must keep the earlier data until the falling edge
+that closes that line, or the earlier word is written with the later data and its searches fail.
+
+Figures from ``bash tests/ctrl_tb/run.sh`` at commit 9a5544f (the RTL in Icarus with the model's
+core):
+
+======================= ============ ======================================================
+figure                  value        meaning
+======================= ============ ======================================================
+checked                 16,966       answers compared with the golden memory
+failures                414          failed checks (table below)
+x_outputs               0            unknown output bits in the 600 edges after reset
+drain_cycles            10           longest drain, rising edges from sleep to power-down
+wake_cycles             3.576        worst first answer after the fall of sleep, 83 wakes
+wake_ready_cycles       1.106        worst rise of ready after the fall of sleep
+ready_low_edges         15           longest run of ready low while awake
+write_resets            26           resets with a write pending
+======================= ============ ======================================================
+
+The drain bound was met with no edge to spare in at least one sleep, so it is exact for the
+controller as built. The failures with the controller as it stands:
+
+=================================================== ======== =====================================
+check                                               failures cause
+=================================================== ======== =====================================
+slow gap, follower accepted at the head's edge      371      the issue rule ignores a key accepted
+                                                             at the head's launch edge
+answer, unknown output, core model (half-written)   16, 16,  rst 0.1 to 0.8 ns after the rising
+                                                    8        edge that opens the word line (8 of
+                                                             26 reset cases) cuts the write
+sleep (ready high one edge after sleep)             3        ready is 1 at the first edge after
+                                                             rst is released with sleep high
+=================================================== ======== =====================================
+
+The row ctrl_failures stands in signoff/pending with these failures, and fault_ctrl_two_keys fails
+that row whether or not its patch is applied until they are gone. A copy of the RTL with the two
+changes of the lean controller (the follower accepted at the launch edge counted, wle kept through
+init while clk is high, wen and wd while a word line is set) gives 4 failures, all of the last
+kind. Copies with a
+deliberate error each fail the new checks: ready held low one edge after every write (246 ready
+and 47 ready-run failures), ready low with three keys waiting (4,314), idle raised one edge late
+(12 drain failures).
+
 Crossings
 ---------
 
@@ -1100,6 +1194,35 @@ Extracted names in the model bench's decks
    (xrow.xb0_d) where the schematic uses dots. signoff rewrites these names in the decks that it
    runs, so the bench script now rewrites every name under xrow the same way.
 
+Writes back to back marked half-written
+   The model's first check of a write marked a word unknown whenever wd changed while its line was
+   open. The controller drives wd from the rising edge that opens the next word line, 0.3 ns after
+   that edge against 0.2 ns for the line in the model, so every write that followed another at
+   once was marked, and the first ctrl_tb run answered unknown from the load phase on (8,751 answer
+   failures). A cell takes whatever its bit lines hold while its line is open, so the model now
+   asks for the final data to be held for the write time, and a change of wd starts that time
+   again.
+
+A reset that cuts a write short
+   With rst raised 0.1 to 0.8 ns after the rising edge that opens a word line, the controller
+   clears wle and wen on init at once, and the line closes 0.2 to 0.9 ns after it opened. The
+   model marks the word half-written, and its searches answer unknown until it is written again.
+   The lean controller clears its open bit only while clk is low and leaves wen and wd to the write
+   (the rule in the datasheet's Reset section). Open until that controller is in.
+
+Keys issued fast past a follower accepted at the head's edge
+   The controller decides a head's mode from the keys queued before its launch edge, so a key of
+   the same nibble accepted at that edge lets the next key follow one transition later. The bench
+   now counts that key, and 371 issues fail with the controller as it stands. Open until the lean
+   controller, whose compare at entry sees it.
+
+ready high after a reset during a drain
+   When rst is released while sleep stays high, the controller's state is clear at the next edge,
+   so ready is 1 there and a request is accepted one edge after sleep was seen (3 edges in phase 8).
+   The macro drains that search before power-down, so nothing is lost, but the pins break the rule
+   that sleep lowers ready by the next edge. Open: the controller must hold ready low after init
+   while sleep is high.
+
 CPU time
 --------
 
@@ -1132,6 +1255,10 @@ The benches added with the model and the controller, from the clean-clone CI run
 and the row logic deck) and about 10 s in Icarus; ctrl_tb takes about 12 s; ctrl_flow takes
 692 s of wall time on 2 cores; the faults check took 570 s, most of it fault_prech_weak's five
 model runs.
+
+ctrl_tb with the phases added for reset, sleep, clock stops and the wake takes 13.3 s of CPU
+(compile and simulation, ``bash tests/ctrl_tb/run.sh`` on this machine), against 6.2 s for the
+six earlier phases alone.
 
 The extracted tt search was timed before the layout keys went into CI: 1001 s, against 1274 to
 1359 s on the schematic, because the extracted array carries no more nodes than the schematic and
