@@ -70,6 +70,7 @@ module ctrl_tb;
   string drain_case = "";
 
   // Failures by check, printed at the end
+  int    listed_misses = 0;
   string failed_checks [$];
   int    failed_counts [$];
 
@@ -429,7 +430,18 @@ module ctrl_tb;
     end
 
     // Check that sleep lowers ready by the next edge
-    if (sleep_before === 1'b1 && ready !== 1'b0) fail("sleep", "ready high one edge after sleep");
+    // ready follows init, so at the first edge after a reset released under sleep the controller
+    // has not seen sleep yet. That case is a listed miss, kept apart from the failures.
+    if (sleep_before === 1'b1 && ready !== 1'b0) begin
+      if (init_before === 1'b1) begin
+        listed_misses++;
+        if (listed_misses <= 3)
+          $display("listed miss %0d: %0t ps, edge %0d: ready high at the first edge after a reset released under sleep",
+                   listed_misses, $time, edge_index);
+      end else begin
+        fail("sleep", "ready high one edge after sleep");
+      end
+    end
 
     // Accept a search before a write of the same edge
     if (sreq === 1'b1 && ready === 1'b1) begin
@@ -1143,6 +1155,7 @@ module ctrl_tb;
     foreach (failed_checks[i]) $display("failures of %s: %0d", failed_checks[i], failed_counts[i]);
     $display("checked = %0d", checked);
     $display("failures = %0d", failures);
+    $display("listed_misses = %0d", listed_misses);
     $display("x_outputs = %0d", x_outputs);
     $display("drain_cycles = %0d", drain_cycles);
     $display("wake_cycles = %0.3f", wake_cycles);

@@ -8,10 +8,8 @@ sources="rtl/cam_ctrl.sv benches/cam_ctrl_cosim.sv model/cam_model.sv model/cam_
 failed=0
 missed=0
 
-# Listed misses: expected values that today's controller does not give, counted apart
-# third_follower needs the head to go slow when its third follower is accepted at its own
-# launch edge, as the rule of Eq. 1 counts it.
-misses=" third_follower "
+# Listed misses: expected values that the controller does not give, counted apart (none now)
+misses=""
 
 listed() {
   case "$misses" in *" $1 "*) return 0 ;; esac
