@@ -1,4 +1,4 @@
-// Controller activity at full search rate
+// Controller activity at full search rate and idle
 `timescale 1ps/1ps
 
 module activity_tb;
@@ -59,12 +59,15 @@ module activity_tb;
                 shown++;
         end
 
+    // Present a new key at every edge, or nothing with the clock running
+    logic requests = 1'b1;
+
     task automatic drive_edges(input int count);
         repeat (count) begin
             @(posedge clk or negedge clk);
             #DRIVE_DELAY;
-            sreq = 1'b1;
-            key = fast_key();
+            sreq = requests;
+            key = requests ? fast_key() : key;
         end
     endtask
 
@@ -72,6 +75,8 @@ module activity_tb;
         string dump_file;
         if (!$value$plusargs("vcd=%s", dump_file))
             dump_file = "activity.vcd";
+        if ($test$plusargs("idle"))
+            requests = 1'b0;
         recent = '{4'hF, 4'hF, 4'hF};
         #(3 * HALF_PERIOD + 100) init = 1'b0;
 
@@ -87,8 +92,10 @@ module activity_tb;
         $dumpoff;
 
         $display("activity: %0d keys shown, %0d requests refused", shown, refused);
-        if (refused != 0)
-            $fatal(1, "keys were refused, so the rate is below one key an edge");
+        if (requests && (refused != 0 || shown < DUMP_EDGES))
+            $fatal(1, "activity: fewer keys shown than edges, so the rate is below one key an edge");
+        if (!requests && shown != 0)
+            $fatal(1, "activity: keys shown with no request");
         $finish;
     end
 

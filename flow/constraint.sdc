@@ -7,21 +7,32 @@ source /opt/signoff/sdc.tcl
 # 55 % duty, so the rising-to-falling paths get 2.25 ns at 45 % and the falling-to-rising paths
 # 2.25 ns at 55 %. Both waveforms sit on the one port and never run together, so they are
 # physically exclusive. CAM_DUTY (45 or 55) keeps one of them, to report each extreme alone.
+# The tree builder refuses two clocks on one port (CTS-0114), so the 55 % waveform joins once the
+# tree is built.
 set clk_period 5.0
 set duties {45 55}
+if {![info exists ::clock_tree_built] || !$::clock_tree_built} {
+  set duties 45
+}
 if {[info exists ::env(CAM_DUTY)] && $::env(CAM_DUTY) ne ""} {
   set duties $::env(CAM_DUTY)
 }
 set clocks {}
 foreach duty $duties {
   set name clk_$duty
-  create_clock -name $name -period $clk_period -waveform [list 0 [expr {$clk_period * $duty / 100.0}]] \
-      -add [get_ports clk]
+  set waveform [list 0 [expr {$clk_period * $duty / 100.0}]]
+  if {[llength $clocks] == 0} {
+    create_clock -name $name -period $clk_period -waveform $waveform [get_ports clk]
+  } else {
+    create_clock -name $name -period $clk_period -waveform $waveform -add [get_ports clk]
+  }
   lappend clocks $name
 }
 if {[llength $clocks] > 1} {
   # one waveform at a time on the one pin
-  set_clock_groups -physically_exclusive {*}[lmap clock $clocks { list -group $clock }]
+  set groups {}
+  foreach clock $clocks { lappend groups -group $clock }
+  set_clock_groups -physically_exclusive {*}$groups
 }
 
 # Port drive and load

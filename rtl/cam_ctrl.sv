@@ -61,7 +61,6 @@ module cam_ctrl (
         source_t    source;
         logic       accept;
         logic       enqueue;
-        logic [2:0] same;
         entry_t     entry;
         logic [1:0] pin_slot;
         logic [1:0] capture_slot;
@@ -71,10 +70,11 @@ module cam_ctrl (
     } step_t;
 
     // Decide one clock edge
-    // Every key carries same[d - 1], set when it was accepted: its low nibble equals that of the
-    // key d places ahead of it, where that key was queued or launching then. A head whose
-    // follower holds such a flag runs in slow mode. A key accepted at the edge where the head
-    // launches is compared with it too, so the head sees its third follower.
+    // Every key in slot j carries same[d - 1], set when it was accepted: its low nibble equals
+    // that of the key in slot j - d. The slots form a ring in queue order, so that is the key d
+    // places ahead, wherever the head is, and a flag whose slot held no key then is never read. A
+    // head whose follower holds such a flag runs in slow mode. A key accepted at the edge where
+    // the head launches is compared with it too, so the head sees its third follower.
     function automatic step_t decide(
         input logic            rising,
         input control_t        now,
@@ -84,8 +84,10 @@ module cam_ctrl (
         input logic            capture_queued,
         input logic [3:0][3:0] slot_nibble,
         input logic [3:0][2:0] slot_same,
+        input logic [3:0]      slot_equal,
         input logic [3:0]      capture_nibble,
-        input logic [2:0]      capture_same,
+        input logic [3:0]      capture_seen,
+        input logic            capture_equal,
         input logic            request,
         input logic [3:0]      pin_nibble,
         input logic            write,
@@ -94,30 +96,23 @@ module cam_ctrl (
         input logic            bit_lines_driven
     );
         step_t           next;
-        logic [3:0][3:0] nibble_at;
-        logic [3:0][2:0] same_at;
+        logic [2:0][2:0] same_at;
         logic [1:0]      index;
-        logic [2:0]      same;
-        logic            slow, late, conflict, pin_conflict, launch_queued, writing, history;
+        logic            head_equal, slow, late, conflict, pin_conflict, launch_queued, writing, history;
 
         next = '0;
         next.control = now;
 
-        // queue positions from the head, the captured key last at a rising edge
-        for (int p = 0; p < 4; p++) begin
+        // flags of the followers by their place behind the head, the captured key last at a rising edge
+        for (int p = 1; p < 4; p++) begin
             index = now.head + 2'(p);
-            nibble_at[p] = slot_nibble[index];
-            same_at[p] = slot_same[index];
-            if (capture_queued && now.count == 3'(p + 1)) begin
-                nibble_at[p] = capture_nibble;
-                same_at[p] = capture_same;
-            end
+            same_at[p - 1] = slot_same[index];
+            if (capture_queued && now.count == 3'(p + 1))
+                same_at[p - 1] = {3{capture_seen[now.head]}};
         end
 
-        // compare the pin key with the keys ahead of it and with the last launches
-        for (int d = 1; d <= 3; d++)
-            same[d - 1] = now.count >= 3'(d) && pin_nibble == nibble_at[now.count - 3'(d)];
-        next.same = same;
+        // compare the pin key with the head and with the last launches
+        head_equal = capture_queued && now.count == 3'd1 ? capture_equal : slot_equal[now.head];
         next.entry.near = last[0].valid && pin_nibble == last[0].nibble
                        || last[1].valid && pin_nibble == last[1].nibble;
         next.entry.nearest = last[0].valid && pin_nibble == last[0].nibble;
@@ -127,17 +122,18 @@ module cam_ctrl (
         conflict = now.count == 3'd1 && entry_1.entered && entry_1.near
                 || now.count == 3'd1 + 3'(entry_1.entered) && entry_2.entered && entry_2.nearest;
         launch_queued = now.count != 0 && now.hold == 0 && !conflict;
-        slow = now.count > 3'd1 && same_at[1][0] || now.count > 3'd2 && same_at[2][1]
-            || now.count > 3'd3 && same_at[3][2];
+        slow = now.count > 3'd1 && same_at[0][0] || now.count > 3'd2 && same_at[1][1]
+            || now.count > 3'd3 && same_at[2][2];
 
         // accept the pin key, loading it straight when nothing is queued or scheduled
         next.accept = request && !now.busy;
         next.straight = next.accept && now.count == 0 && now.hold == 0 && !pin_conflict;
         next.enqueue = next.accept && !next.straight;
-        late = next.enqueue && now.count != 0 && now.count < 3'd4 && same[now.count[1:0] - 2'd1];
+        late = next.enqueue && now.count != 0 && head_equal;
 
         next.launch = launch_queued || next.straight;
-        next.nibble = next.straight ? pin_nibble : nibble_at[0];
+        next.nibble = next.straight ? pin_nibble
+                    : capture_queued && now.count == 3'd1 ? capture_nibble : slot_nibble[now.head];
         next.source = {capture_queued && now.count == 3'd1, now.head};
         next.pin_slot = now.head + now.count[1:0];
         next.capture_slot = now.head + now.count[1:0] - 2'd1;
@@ -176,7 +172,7 @@ module cam_ctrl (
     logic [3:0][3:0] slot_nibble;
     logic [3:0][2:0] slot_same;
     logic [15:0]     capture_key;
-    logic [2:0]      capture_same;
+    logic [3:0]      capture_seen;
     entry_t          entry_rise, entry_fall;
     logic [3:0]      nibble_a, nibble_b, old_nibble_a, old_nibble_b;
     logic            old_v1a, old_v1b;
@@ -199,10 +195,20 @@ module cam_ctrl (
     assign last_rise = {old_v1b, 4'h0, old_v1a, old_nibble_a, v1b, nibble_b, v1a, nibble_a};
     assign last_fall = {old_v1a, 4'h0, old_v1b, old_nibble_b, v1a, nibble_a, v1b, nibble_b};
 
+    // The pin nibble against every slot and the capture register, shared by both edges
+    logic [3:0] slot_equal;
+    logic       capture_equal;
+    for (genvar j = 0; j < 4; j++) begin : equal
+        assign slot_equal[j] = key[3:0] == slot_nibble[j];
+    end
+    assign capture_equal = key[3:0] == capture_key[3:0];
+
     assign at_rise = decide(1'b1, control, last_rise, entry_fall, entry_rise, entry_fall.entered, slot_nibble,
-                            slot_same, capture_key[3:0], capture_same, sreq, key[3:0], we, sleep, line_open, wen);
+                            slot_same, slot_equal, capture_key[3:0], capture_seen, capture_equal, sreq, key[3:0],
+                            we, sleep, line_open, wen);
     assign at_fall = decide(1'b0, control, last_fall, entry_rise, entry_fall, 1'b0, slot_nibble,
-                            slot_same, capture_key[3:0], capture_same, sreq, key[3:0], we, sleep, line_open, wen);
+                            slot_same, slot_equal, capture_key[3:0], capture_seen, capture_equal, sreq, key[3:0],
+                            we, sleep, line_open, wen);
 
     // Upper bits of the last launch of each phase, for SL2
     function automatic logic [11:0] upper(input source_t source, input logic [3:0][15:0] keys,
@@ -219,14 +225,12 @@ module cam_ctrl (
     assign upper_b = upper(source_b, slot_key, capture_key);
 
     // Gated clocks
-    logic clock_rise, clock_fall, clock_launch_b, clock_launch_a, clock_capture, clock_write, clock_line, clock_word, clock_low;
+    logic clock_rise, clock_fall, clock_capture, clock_write, clock_line, clock_word, clock_low;
     logic [3:0] clock_slot;
     logic [3:0] slot_pin, slot_capture;
 
     cam_gate_rise gate_rise (.clk(clk), .enable(at_rise.active), .gated(clock_rise));
     cam_gate_fall gate_fall (.clk(clk), .enable(at_fall.active), .gated(clock_fall));
-    cam_gate_rise gate_launch_b (.clk(clk), .enable(at_rise.launch), .gated(clock_launch_b));
-    cam_gate_fall gate_launch_a (.clk(clk), .enable(at_fall.launch), .gated(clock_launch_a));
     cam_gate_fall gate_capture (.clk(clk), .enable(at_fall.accept), .gated(clock_capture));
     cam_gate_rise gate_write (.clk(clk), .enable(at_rise.accept_write), .gated(clock_write));
     cam_gate_fall gate_line (.clk(clk), .enable(at_fall.open_word), .gated(clock_line));
@@ -272,35 +276,44 @@ module cam_ctrl (
     // Launch phase b at rising edges and phase a at falling edges
     // Only the nibble is launched. The upper bits stay in their slot or in the capture register,
     // which a key loaded straight from the pins is written to as well, until SL2 takes them at the
-    // next edge.
-    always_ff @(posedge clock_launch_b or negedge clear_n)
+    // next edge. These registers sit in the control banks, because the launch decision comes too
+    // late in the transition for a clock gate's enable.
+    always_ff @(posedge clock_rise or negedge clear_n)
         if (!clear_n) begin
             nibble_b <= '0;
             source_b <= '0;
-        end else begin
+        end else if (at_rise.launch) begin
             nibble_b <= at_rise.nibble;
             source_b <= at_rise.straight ? {1'b0, at_rise.pin_slot} : at_rise.source;
         end
 
-    always_ff @(posedge clock_launch_a or negedge clear_n)
+    always_ff @(posedge clock_fall or negedge clear_n)
         if (!clear_n) begin
             nibble_a <= '0;
             source_a <= '0;
-        end else begin
+        end else if (at_fall.launch) begin
             nibble_a <= at_fall.nibble;
             source_a <= at_fall.straight ? 3'b100 : at_fall.source;
         end
 
     // Write each slot only when a key lands in it
+    // A key's flags compare it with the slots behind it in the ring, so their wiring is fixed.
     for (genvar j = 0; j < 4; j++) begin : slots
+        logic [2:0] pin_same, capture_same;
         assign slot_pin[j] = at_rise.accept && at_rise.pin_slot == 2'(j);
         assign slot_capture[j] = entry_fall.entered && at_rise.capture_slot == 2'(j);
+        assign pin_same = {slot_equal[(j + 1) % 4], slot_equal[(j + 2) % 4],
+                           entry_fall.entered ? capture_equal : slot_equal[(j + 3) % 4]};
+        assign capture_same = {capture_seen[(j + 1) % 4], capture_seen[(j + 2) % 4], capture_seen[(j + 3) % 4]};
         cam_gate_rise gate_slot (.clk(clk), .enable(slot_pin[j] || slot_capture[j]), .gated(clock_slot[j]));
 
-        always_ff @(posedge clock_slot[j])
-            if (slot_pin[j]) begin
+        always_ff @(posedge clock_slot[j] or negedge clear_n)
+            if (!clear_n) begin
+                slot_key[j] <= '0;
+                slot_same[j] <= '0;
+            end else if (slot_pin[j]) begin
                 slot_key[j] <= key;
-                slot_same[j] <= at_rise.same;
+                slot_same[j] <= pin_same;
             end else begin
                 slot_key[j] <= capture_key;
                 slot_same[j] <= capture_same;
@@ -308,16 +321,25 @@ module cam_ctrl (
     end
 
     // Hold a key accepted at a falling edge until the next rising edge
-    always_ff @(posedge clock_capture) begin
-        capture_key <= key;
-        capture_same <= at_fall.same;
-    end
+    // Every key ahead of it sits in a slot then, so it is compared with each slot by number.
+    always_ff @(posedge clock_capture or negedge clear_n)
+        if (!clear_n) begin
+            capture_key <= '0;
+            capture_seen <= '0;
+        end else begin
+            capture_key <= key;
+            capture_seen <= slot_equal;
+        end
 
     // Take an accepted write
-    always_ff @(posedge clock_write) begin
-        write_address <= waddr;
-        write_data <= wdata;
-    end
+    always_ff @(posedge clock_write or negedge clear_n)
+        if (!clear_n) begin
+            write_address <= '0;
+            write_data <= '0;
+        end else begin
+            write_address <= waddr;
+            write_data <= wdata;
+        end
 
     // Set the word line at the falling edge
     always_ff @(posedge clock_line)
