@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IVERILOG ?= iverilog -g2012
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run all layout layout-png test check-generated test-ctrl test-bench test-macro test-model test-tools signoff pending clean crossings inflight flow gates
+.PHONY: run all layout layout-png test check-generated test-ctrl lockstep test-bench test-macro test-model test-tools signoff pending clean crossings inflight flow gates
 
 # Main job: build, then the search bench at tt on the extracted array
 run: all
@@ -54,6 +54,10 @@ test: all test-ctrl test-bench test-macro test-model test-tools signoff pending
 
 test-ctrl:
 	bash tests/ctrl/run.sh
+
+# The controller against the one it replaced over 1.2 million edges (also the signoff bench lockstep)
+lockstep:
+	bash tests/lockstep/run.sh
 
 test-bench:
 	bash tests/bench/run.sh

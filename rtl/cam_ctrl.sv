@@ -56,6 +56,7 @@ module cam_ctrl (
     typedef struct packed {
         control_t   control;
         logic       launch;
+        logic       load;
         logic       straight;
         logic [3:0] nibble;
         source_t    source;
@@ -98,7 +99,8 @@ module cam_ctrl (
         step_t           next;
         logic [2:0][2:0] same_at;
         logic [1:0]      index;
-        logic            head_equal, slow, late, conflict, pin_conflict, launch_queued, writing, history;
+        logic            head_equal, slow, late, conflict, pin_conflict, launch_queued, writing, history, empty;
+        logic [2:0]      kept, grown;
 
         next = '0;
         next.control = now;
@@ -126,21 +128,27 @@ module cam_ctrl (
             || now.count > 3'd3 && same_at[2][2];
 
         // accept the pin key, loading it straight when nothing is queued or scheduled
+        // With the queue empty the pin key goes to the launch register whatever its nibble, and
+        // only its valid bit and the queue count wait for the compare with the last launches.
+        empty = now.count == 0 && now.hold == 0;
         next.accept = request && !now.busy;
-        next.straight = next.accept && now.count == 0 && now.hold == 0 && !pin_conflict;
+        next.straight = next.accept && empty && !pin_conflict;
         next.enqueue = next.accept && !next.straight;
-        late = next.enqueue && now.count != 0 && head_equal;
+        late = next.accept && now.count != 0 && head_equal;
 
         next.launch = launch_queued || next.straight;
-        next.nibble = next.straight ? pin_nibble
+        next.load = launch_queued || empty && next.accept;
+        next.nibble = empty ? pin_nibble
                     : capture_queued && now.count == 3'd1 ? capture_nibble : slot_nibble[now.head];
-        next.source = {capture_queued && now.count == 3'd1, now.head};
+        next.source = !rising && empty ? 3'b100 : {capture_queued && now.count == 3'd1, now.head};
         next.pin_slot = now.head + now.count[1:0];
         next.capture_slot = now.head + now.count[1:0] - 2'd1;
         next.entry.entered = next.enqueue;
 
         // count the queue and the slow-mode gap
-        next.control.count = now.count - 3'(launch_queued) + 3'(next.enqueue);
+        kept = now.count - 3'(launch_queued);
+        grown = kept + 3'(next.accept);
+        next.control.count = next.enqueue ? grown : kept;
         next.control.head = now.head + 2'(launch_queued);
         if (launch_queued)
             next.control.hold = slow || late ? 2'd3 : 2'd0;
@@ -154,9 +162,10 @@ module cam_ctrl (
         next.control.pending = now.pending && !next.open_word || next.accept_write;
 
         // admit the next request only with a free slot, and report drained once the last answer has left
-        next.control.busy = sleeping || next.control.pending || next.control.count == 3'd4;
+        // An accepted key is queued or launched, so neither needs its compare with the last launches
+        next.control.busy = sleeping || next.control.pending || kept == 3'd4 || next.accept && grown == 3'd4;
         writing = rising ? word_line_set : next.open_word || bit_lines_driven;
-        next.control.idle = sleeping && next.control.count == 0 && !next.launch && !history && !last[3].valid
+        next.control.idle = sleeping && !next.accept && kept == 0 && !launch_queued && !history && !last[3].valid
                          && !next.control.pending && !writing;
 
         // clock the control banks only while something can change
@@ -282,18 +291,18 @@ module cam_ctrl (
         if (!clear_n) begin
             nibble_b <= '0;
             source_b <= '0;
-        end else if (at_rise.launch) begin
+        end else if (at_rise.load) begin
             nibble_b <= at_rise.nibble;
-            source_b <= at_rise.straight ? {1'b0, at_rise.pin_slot} : at_rise.source;
+            source_b <= at_rise.source;
         end
 
     always_ff @(posedge clock_fall or negedge clear_n)
         if (!clear_n) begin
             nibble_a <= '0;
             source_a <= '0;
-        end else if (at_fall.launch) begin
+        end else if (at_fall.load) begin
             nibble_a <= at_fall.nibble;
-            source_a <= at_fall.straight ? 3'b100 : at_fall.source;
+            source_a <= at_fall.source;
         end
 
     // Write each slot only when a key lands in it
@@ -403,11 +412,12 @@ module cam_gate_fall (
     input  logic enable,
     output logic gated
 );
-    logic enabled;
 `ifdef CAM_KIT_CELLS
-    sg13g2_dlhq_1 latch (.D(enable), .GATE(clk), .Q(enabled));
-    sg13g2_nor2b_1 gate (.A(clk), .B_N(enabled), .Y(gated));
+    logic clock_n;
+    sg13g2_inv_1 invert (.A(clk), .Y(clock_n));
+    sg13g2_lgcp_1 gate (.CLK(clock_n), .GATE(enable), .GCLK(gated));
 `else
+    logic enabled;
     always_latch
         if (clk)
             enabled = enable;
