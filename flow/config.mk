@@ -32,9 +32,14 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(CAM_FLOW_DIR)/make_tracks.tcl
 
 # Clock tree
-# Liberty's fanout limit of 8 binds the tree too, so leaves take 8 sinks at most.
+# Liberty's fanout limit of 8 binds the tree too, so leaves take 8 sinks at most. The tree builder
+# stops at the inverter in front of each falling-edge clock gate, so every gated clock is named.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+CAM_CLOCK_NETS = clk clock_rise clock_fall clock_capture clock_write clock_line clock_word \
+    slot_0.gate.gated slot_1.gate.gated slot_2.gate.gated slot_3.gate.gated
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {$(CAM_CLOCK_NETS)}
 
 # Repair against the built tree in the hook, where the port delays are measured from it
 export SKIP_CTS_REPAIR_TIMING = 1

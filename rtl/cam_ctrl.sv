@@ -23,7 +23,10 @@ module cam_ctrl (
     output logic        idle
 );
 
-    // Control state, stored as the XOR of a rising-edge and a falling-edge copy
+    // Control state
+    // The rising-edge bank holds the state after each rising edge and the falling-edge bank the state
+    // after each falling edge, so each edge decides from the other bank with no decode. ready and
+    // idle also leave as the XOR of a rising and a falling register, so they change once an edge.
     typedef struct packed {
         logic [2:0] count;
         logic [1:0] head;
@@ -176,7 +179,8 @@ module cam_ctrl (
     endfunction
 
     // Registers
-    control_t        rise_control, fall_control, control;
+    control_t        rise_control, fall_control;
+    logic [1:0]      rise_out, fall_out;
     logic [3:0][15:0] slot_key;
     logic [3:0][3:0] slot_nibble;
     logic [3:0][2:0] slot_same;
@@ -195,7 +199,6 @@ module cam_ctrl (
     // Clear every control register with one inverter, since the kit's flip-flops clear on a low
     logic clear_n;
     assign clear_n = !init;
-    assign control = rise_control ^ fall_control;
     for (genvar j = 0; j < 4; j++) begin : nibbles
         assign slot_nibble[j] = slot_key[j][3:0];
     end
@@ -212,10 +215,10 @@ module cam_ctrl (
     end
     assign capture_equal = key[3:0] == capture_key[3:0];
 
-    assign at_rise = decide(1'b1, control, last_rise, entry_fall, entry_rise, entry_fall.entered, slot_nibble,
+    assign at_rise = decide(1'b1, fall_control, last_rise, entry_fall, entry_rise, entry_fall.entered, slot_nibble,
                             slot_same, slot_equal, capture_key[3:0], capture_seen, capture_equal, sreq, key[3:0],
                             we, sleep, line_open, wen);
-    assign at_fall = decide(1'b0, control, last_fall, entry_rise, entry_fall, 1'b0, slot_nibble,
+    assign at_fall = decide(1'b0, rise_control, last_fall, entry_rise, entry_fall, 1'b0, slot_nibble,
                             slot_same, slot_equal, capture_key[3:0], capture_seen, capture_equal, sreq, key[3:0],
                             we, sleep, line_open, wen);
 
@@ -235,11 +238,13 @@ module cam_ctrl (
 
     // Gated clocks
     logic clock_rise, clock_fall, clock_capture, clock_write, clock_line, clock_word, clock_low;
-    logic [3:0] clock_slot;
     logic [3:0] slot_pin, slot_capture;
 
-    cam_gate_rise gate_rise (.clk(clk), .enable(at_rise.active), .gated(clock_rise));
-    cam_gate_fall gate_fall (.clk(clk), .enable(at_fall.active), .gated(clock_fall));
+    // A bank left behind by the other one is clocked once more to catch up.
+    logic banks_differ;
+    assign banks_differ = rise_control != fall_control;
+    cam_gate_rise gate_rise (.clk(clk), .enable(at_rise.active || banks_differ), .gated(clock_rise));
+    cam_gate_fall gate_fall (.clk(clk), .enable(at_fall.active || banks_differ), .gated(clock_fall));
     cam_gate_fall gate_capture (.clk(clk), .enable(at_fall.accept), .gated(clock_capture));
     cam_gate_rise gate_write (.clk(clk), .enable(at_rise.accept_write), .gated(clock_write));
     cam_gate_fall gate_line (.clk(clk), .enable(at_fall.open_word), .gated(clock_line));
@@ -250,13 +255,15 @@ module cam_ctrl (
     always_ff @(posedge clock_rise or negedge clear_n)
         if (!clear_n) begin
             rise_control <= '0;
+            rise_out <= '0;
             v1b <= 1'b0;
             old_v1b <= 1'b0;
             old_nibble_b <= '0;
             entry_rise <= '0;
             s2b <= '0;
         end else begin
-            rise_control <= at_rise.control ^ fall_control;
+            rise_control <= at_rise.control;
+            rise_out <= {at_rise.control.busy, at_rise.control.idle} ^ fall_out;
             v1b <= at_rise.launch;
             old_v1b <= v1b;
             old_nibble_b <= nibble_b;
@@ -268,13 +275,15 @@ module cam_ctrl (
     always_ff @(posedge clock_fall or negedge clear_n)
         if (!clear_n) begin
             fall_control <= '0;
+            fall_out <= '0;
             v1a <= 1'b0;
             old_v1a <= 1'b0;
             old_nibble_a <= '0;
             entry_fall <= '0;
             s2a <= '0;
         end else begin
-            fall_control <= at_fall.control ^ rise_control;
+            fall_control <= at_fall.control;
+            fall_out <= {at_fall.control.busy, at_fall.control.idle} ^ rise_out;
             v1a <= at_fall.launch;
             old_v1a <= v1a;
             old_nibble_a <= nibble_a;
@@ -306,28 +315,29 @@ module cam_ctrl (
         end
 
     // Write each slot only when a key lands in it
-    // A key's flags compare it with the slots behind it in the ring, so their wiring is fixed.
-    for (genvar j = 0; j < 4; j++) begin : slots
-        logic [2:0] pin_same, capture_same;
+    // A key's flags compare it with the slots behind it in the ring, so their wiring is fixed. The
+    // slots are four named instances, so that their gated clocks have plain names for the tree.
+    logic [3:0][2:0] pin_same, capture_same;
+    for (genvar j = 0; j < 4; j++) begin : flags
         assign slot_pin[j] = at_rise.accept && at_rise.pin_slot == 2'(j);
         assign slot_capture[j] = entry_fall.entered && at_rise.capture_slot == 2'(j);
-        assign pin_same = {slot_equal[(j + 1) % 4], slot_equal[(j + 2) % 4],
-                           entry_fall.entered ? capture_equal : slot_equal[(j + 3) % 4]};
-        assign capture_same = {capture_seen[(j + 1) % 4], capture_seen[(j + 2) % 4], capture_seen[(j + 3) % 4]};
-        cam_gate_rise gate_slot (.clk(clk), .enable(slot_pin[j] || slot_capture[j]), .gated(clock_slot[j]));
-
-        always_ff @(posedge clock_slot[j] or negedge clear_n)
-            if (!clear_n) begin
-                slot_key[j] <= '0;
-                slot_same[j] <= '0;
-            end else if (slot_pin[j]) begin
-                slot_key[j] <= key;
-                slot_same[j] <= pin_same;
-            end else begin
-                slot_key[j] <= capture_key;
-                slot_same[j] <= capture_same;
-            end
+        assign pin_same[j] = {slot_equal[(j + 1) % 4], slot_equal[(j + 2) % 4],
+                              entry_fall.entered ? capture_equal : slot_equal[(j + 3) % 4]};
+        assign capture_same[j] = {capture_seen[(j + 1) % 4], capture_seen[(j + 2) % 4], capture_seen[(j + 3) % 4]};
     end
+
+    cam_slot slot_0 (.clk, .clear_n, .from_pin(slot_pin[0]), .from_capture(slot_capture[0]), .key,
+                     .pin_same(pin_same[0]), .capture_key, .capture_same(capture_same[0]),
+                     .stored(slot_key[0]), .same(slot_same[0]));
+    cam_slot slot_1 (.clk, .clear_n, .from_pin(slot_pin[1]), .from_capture(slot_capture[1]), .key,
+                     .pin_same(pin_same[1]), .capture_key, .capture_same(capture_same[1]),
+                     .stored(slot_key[1]), .same(slot_same[1]));
+    cam_slot slot_2 (.clk, .clear_n, .from_pin(slot_pin[2]), .from_capture(slot_capture[2]), .key,
+                     .pin_same(pin_same[2]), .capture_key, .capture_same(capture_same[2]),
+                     .stored(slot_key[2]), .same(slot_same[2]));
+    cam_slot slot_3 (.clk, .clear_n, .from_pin(slot_pin[3]), .from_capture(slot_capture[3]), .key,
+                     .pin_same(pin_same[3]), .capture_key, .capture_same(capture_same[3]),
+                     .stored(slot_key[3]), .same(slot_same[3]));
 
     // Hold a key accepted at a falling edge until the next rising edge
     // Every key ahead of it sits in a slot then, so it is compared with each slot by number.
@@ -380,9 +390,40 @@ module cam_ctrl (
     assign wd = wen ? write_word : 16'h0000;
     assign s1a = nibble_a;
     assign s1b = nibble_b;
-    assign ready = !control.busy && !init;
-    assign idle = control.idle;
+    assign ready = !(rise_out[1] ^ fall_out[1]) && !init;
+    assign idle = rise_out[0] ^ fall_out[0];
 
+endmodule
+
+
+// One queue slot, clocked only when a key lands in it
+module cam_slot (
+    input  logic        clk,
+    input  logic        clear_n,
+    input  logic        from_pin,
+    input  logic        from_capture,
+    input  logic [15:0] key,
+    input  logic [2:0]  pin_same,
+    input  logic [15:0] capture_key,
+    input  logic [2:0]  capture_same,
+    output logic [15:0] stored,
+    output logic [2:0]  same
+);
+    logic gated;
+
+    cam_gate_rise gate (.clk(clk), .enable(from_pin || from_capture), .gated(gated));
+
+    always_ff @(posedge gated or negedge clear_n)
+        if (!clear_n) begin
+            stored <= '0;
+            same <= '0;
+        end else if (from_pin) begin
+            stored <= key;
+            same <= pin_same;
+        end else begin
+            stored <= capture_key;
+            same <= capture_same;
+        end
 endmodule
 
 

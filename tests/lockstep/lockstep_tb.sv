@@ -78,6 +78,12 @@ module lockstep_tb;
 
   // An open difference with today's controller, and what started it
   logic   in_episode = 1'b0;
+  logic [2:0] lean_count;
+  logic       lean_pending;
+
+  // The lean controller's state is in the bank of the last edge
+  assign lean_count = clk ? dut.rise_control.count : dut.fall_control.count;
+  assign lean_pending = clk ? dut.rise_control.pending : dut.fall_control.pending;
   logic   released = 1'b0;
 
   always @(negedge init) released = 1'b1;
@@ -136,7 +142,7 @@ module lockstep_tb;
     end else if (in_episode) begin
       // An episode ends once both controllers agree and hold nothing
       agree_edges++;
-      if (agree_edges > 8 && dut.control.count == 0 && today.state.count == 0 && !dut.control.pending
+      if (agree_edges > 8 && lean_count == 0 && today.state.count == 0 && !lean_pending
           && !today.state.pending)
         in_episode = 1'b0;
     end
