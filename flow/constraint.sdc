@@ -61,3 +61,9 @@ foreach clock $clocks {
   set_output_delay {*}$outside -clock_fall -add_delay -max 0.5 $outputs
   set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 $outputs
 }
+
+# init and the held word line
+# init's release cannot reach the word-line latch, because the open bit it gates is held clear
+# by init itself until the next falling edge. Its assertion is asynchronous: the datasheet's
+# reset rule says which writes a reset drops, and the latch holds an open line through it.
+set_false_path -from [get_ports init] -to [get_pins word_line_latch.latch/D]

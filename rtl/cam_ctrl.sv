@@ -240,9 +240,11 @@ module cam_ctrl (
     logic clock_rise, clock_fall, clock_capture, clock_write, clock_line, clock_word, clock_low;
     logic [3:0] slot_pin, slot_capture;
 
-    // A bank left behind by the other one is clocked once more to catch up.
+    // A bank left behind by the other one is clocked once more to catch up. Every field but busy
+    // and idle changes only with the queue, the gap, the launch history or a write, which keep
+    // both banks active, so only those two are compared.
     logic banks_differ;
-    assign banks_differ = rise_control != fall_control;
+    assign banks_differ = rise_control.busy != fall_control.busy || rise_control.idle != fall_control.idle;
     cam_gate_rise gate_rise (.clk(clk), .enable(at_rise.active || banks_differ), .gated(clock_rise));
     cam_gate_fall gate_fall (.clk(clk), .enable(at_fall.active || banks_differ), .gated(clock_fall));
     cam_gate_fall gate_capture (.clk(clk), .enable(at_fall.accept), .gated(clock_capture));
