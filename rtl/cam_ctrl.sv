@@ -25,11 +25,13 @@ module cam_ctrl (
 
     // Control state
     // The rising-edge bank holds the state after each rising edge and the falling-edge bank the state
-    // after each falling edge, so each edge decides from the other bank with no decode. ready and
-    // idle also leave as the XOR of a rising and a falling register, so they change once an edge.
+    // after each falling edge, so each edge decides from the other bank with no decode. ready also
+    // leaves as the XOR of a rising and a falling register, so it changes once an edge. idle leaves
+    // from the falling-edge bank, because the core reads it only while the clock is low.
     typedef struct packed {
         logic [2:0] count;
         logic [1:0] head;
+        logic [1:0] tail;
         logic [1:0] hold;
         logic       pending;
         logic       busy;
@@ -144,8 +146,8 @@ module cam_ctrl (
         next.nibble = empty ? pin_nibble
                     : capture_queued && now.count == 3'd1 ? capture_nibble : slot_nibble[now.head];
         next.source = !rising && empty ? 3'b100 : {capture_queued && now.count == 3'd1, now.head};
-        next.pin_slot = now.head + now.count[1:0];
-        next.capture_slot = now.head + now.count[1:0] - 2'd1;
+        next.pin_slot = now.tail;
+        next.capture_slot = now.tail - 2'd1;
         next.entry.entered = next.enqueue;
 
         // count the queue and the slow-mode gap
@@ -153,6 +155,7 @@ module cam_ctrl (
         grown = kept + 3'(next.accept);
         next.control.count = next.enqueue ? grown : kept;
         next.control.head = now.head + 2'(launch_queued);
+        next.control.tail = now.tail + 2'(next.enqueue);
         if (launch_queued)
             next.control.hold = slow || late ? 2'd3 : 2'd0;
         else if (now.hold != 0)
@@ -180,7 +183,7 @@ module cam_ctrl (
 
     // Registers
     control_t        rise_control, fall_control;
-    logic [1:0]      rise_out, fall_out;
+    logic            rise_out, fall_out;
     logic [3:0][15:0] slot_key;
     logic [3:0][3:0] slot_nibble;
     logic [3:0][2:0] slot_same;
@@ -265,7 +268,7 @@ module cam_ctrl (
             s2b <= '0;
         end else begin
             rise_control <= at_rise.control;
-            rise_out <= {at_rise.control.busy, at_rise.control.idle} ^ fall_out;
+            rise_out <= at_rise.control.busy ^ fall_out;
             v1b <= at_rise.launch;
             old_v1b <= v1b;
             old_nibble_b <= nibble_b;
@@ -285,7 +288,7 @@ module cam_ctrl (
             s2a <= '0;
         end else begin
             fall_control <= at_fall.control;
-            fall_out <= {at_fall.control.busy, at_fall.control.idle} ^ rise_out;
+            fall_out <= at_fall.control.busy ^ rise_out;
             v1a <= at_fall.launch;
             old_v1a <= v1a;
             old_nibble_a <= nibble_a;
@@ -392,8 +395,8 @@ module cam_ctrl (
     assign wd = wen ? write_word : 16'h0000;
     assign s1a = nibble_a;
     assign s1b = nibble_b;
-    assign ready = !(rise_out[1] ^ fall_out[1]) && !init;
-    assign idle = rise_out[0] ^ fall_out[0];
+    assign ready = !(rise_out ^ fall_out) && !init;
+    assign idle = fall_control.idle;
 
 endmodule
 

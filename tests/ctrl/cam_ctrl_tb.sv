@@ -273,7 +273,8 @@ module cam_ctrl_tb;
 
         if (ready !== model_ready)
             fail($sformatf("ready %b, %b expected", ready, model_ready));
-        if (idle !== model_idle)
+        // idle leaves from the falling-edge bank and is read only while the clock is low
+        if (!clk && idle !== model_idle)
             fail($sformatf("idle %b, %b expected", idle, model_idle));
     endtask
 
@@ -607,8 +608,12 @@ module cam_ctrl_tb;
             fail("ready or idle changed while asleep");
         sleep = 1'b0;
         next_drive();
-        if (!ready || idle)
+        if (!ready)
             fail("ready did not return after sleep fell");
+        if (clk)
+            next_drive();
+        if (idle)
+            fail("idle still high at the falling edge after sleep fell");
         first = accepted_count;
         send(16'h4444);
         drain();

@@ -50,13 +50,15 @@ module lockstep_tb;
       .s2b(before_pins.s2b), .wle(before_pins.wle), .wen(before_pins.wen), .wd(before_pins.wd), .ready(before_pins.ready),
       .idle(before_pins.idle));
 
-  // Outputs that the core reads: SL1 only with its valid bit, wd only while wen drives the lines
+  // Outputs that the core reads: SL1 only with its valid bit, wd only while wen drives the lines,
+  // idle only while the clock is low, where the core's power-down latch takes it
   function automatic pins_t seen(input pins_t p);
     pins_t v;
     v = p;
     if (p.v1a !== 1'b1) v.s1a = '0;
     if (p.v1b !== 1'b1) v.s1b = '0;
     if (p.wen !== 1'b1) v.wd = '0;
+    if (clk) v.idle = 1'b0;
     return v;
   endfunction
 
