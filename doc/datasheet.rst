@@ -5,8 +5,8 @@ lamsearch-cam is a content-addressable memory of 16 words of 16 bits for the mem
 tag lookup of a microcontroller, built as a hard macro on IHP SG13G2 with sg13_lv devices. It runs
 from one supply of 1.08 to 1.32 V between -40 and 85 C. You present a key and get back, a fixed
 number of clock edges later, the match vector of the words equal to it. The macro uses both edges of
-a 200 MHz clock and accepts a key at every edge, 400 Msearch/s, as long as no key repeats the low
-nibble of the three keys queued behind it. It keeps its stored words through a power-down mode with
+a 200 MHz clock and accepts a key at every edge, 400 Msearch/s, as long as no key's low nibble
+returns in the three keys that follow it (the fast-mode rule under Searching). It keeps its stored words through a power-down mode with
 about 1.5 uA of supply current at the fast corner and 85 C.
 
 The array searches with the synchronous overlapped scheme of Onizawa et al. ("High-throughput CAM
@@ -80,10 +80,11 @@ with mvalid high for one transition at the edge that ends the second transition 
 shown. Answers leave in the order of the searches. A search accepted at the same edge as a write is
 answered from the old contents.
 
-The controller keeps up to four keys in order and compares the head's low nibble with the next
-three. If all differ, the next key follows one transition later (fast mode). Otherwise the next key
-waits four transitions (slow mode), which lets the word that the head matched finish its second
-segment and precharge. With random keys about 18 % of the keys start a slow gap, so the sustained
+The controller keeps up to four keys in order. When it launches a key, it looks at the three keys
+that follow it, counting one accepted at the same edge. If none of them has the launched key's low
+nibble, the next key follows one transition later (fast mode). Otherwise the next key follows four
+transitions later (slow mode), which lets the word that the launched key matched finish its second
+segment and precharge. This is the rule of Eq. 1 of the reference with k = 4 and m = 3. With random keys about 18 % of the keys start a slow gap, so the sustained
 rate on uniform random keys is 262 Msearch/s, and the peak rate of 400 Msearch/s holds for keys
 whose nibble differs from the three before it.
 
@@ -110,9 +111,9 @@ So if a write must survive a reset, raise rst no earlier than the first rising e
 returns to 1. While sleep is 1, ready stays 0 and does not show the commit edge, so write the word
 again if you reset the macro during a drain.
 
-Note that the controller in this release closes the word line as soon as rst rises, so rst raised
-0.1 to 0.8 ns after that rising edge leaves the word unknown (``bash tests/ctrl_tb/run.sh`` at
-commit 9a5544f, the RTL with the model's core and a 1 ns write time; 1.2 ns and later completes).
+sleep is sampled at clock edges, and ready follows the release of rst. So if you release rst while
+sleep is 1, the first edge after the release may still accept a request. That search is answered
+before power-down is entered.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -617,12 +618,49 @@ The input controller
 --------------------
 
 The input controller (rtl/cam_ctrl.sv) is synthesised from SystemVerilog with the kit's standard
-cells and placed and routed by the stock OpenROAD flow (flow/run.sh). It is timed with a 5 ns
-clock, paths between opposite edges held to half of it, the input and output budgets of the timing
-table and a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. Its
-routed netlist passes the controller's directed test in a zero-delay gate simulation
-(``make gates``). The controller sits on the gated rail, so in the whole-macro simulations its
-switched capacitance and leakage load VDDV as a resistor and a capacitor.
+cells and placed and routed by the stock OpenROAD flow (flow/run.sh). Each key is stored once: a
+key accepted at a rising edge goes straight into one of four rising-edge slots, and a key accepted
+at a falling edge waits in a capture register until the next rising edge. The slots form a ring in
+queue order, so each key is compared at its acceptance with the keys ahead of it by slot number,
+and the results are kept as three flags beside it. The control state (queue count, head and tail
+slots, slow-mode gap, pending write, busy and idle) is held in a rising-edge and a falling-edge
+bank, each edge deciding from the bank of the edge before. Every bank is clocked through a clock
+gate only while it can change, which is what keeps the power low with the clock running and no
+request.
+
+.. list-table::
+   :header-rows: 1
+
+   * - registers
+     - flip-flops
+     - clocked
+   * - four queue slots, key and flags
+     - 76
+     - when a key lands in the slot
+   * - capture register, key and its compare with each slot
+     - 20
+     - when a key is accepted at a falling edge
+   * - control banks and the ready output
+     - 26
+     - while a request, a queued key, a recent launch, a write or a sleep change is present
+   * - launch registers (SL1 nibbles, sources of SL2, valid bits), SL2 and launch history
+     - 50
+     - with the control banks
+   * - entry flags of the last two accepted keys
+     - 6
+     - with the control banks
+   * - write address and data, word-line address and held word, open bit, wen
+     - 42
+     - on an accepted write and its word line, open bit and wen at every edge
+
+It is timed with a 5 ns clock at both duty extremes of the pins, 45 % and 55 %, so that paths
+between opposite edges have the short phase of 2.25 ns, with the input and output budgets of the
+timing table and a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries. Its power comes from OpenSTA at the typical library with the switching activity of a
+gate-level simulation of the routed netlist, with a new key at every edge and with the clock running
+and no request. Its routed netlist passes the controller's directed test in a zero-delay gate
+simulation (``make gates``). The controller sits on the gated rail, so in the whole-macro
+simulations its leakage, its cells' rail capacitance and its switched capacitance load VDDV.
 
 .. controller begin
 

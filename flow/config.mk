@@ -36,10 +36,12 @@ export MAKE_TRACKS = $(CAM_FLOW_DIR)/make_tracks.tcl
 # stops at the inverter in front of each falling-edge clock gate, so every gated clock is named.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Small buffers are enough for trees of at most 40 sinks and halve the clock power
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 CAM_CLOCK_NETS = clk clock_rise clock_fall clock_capture clock_write clock_line clock_word \
     slot_0.gate.gated slot_1.gate.gated slot_2.gate.gated slot_3.gate.gated
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-    -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {$(CAM_CLOCK_NETS)}
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {$(CAM_CLOCK_NETS)} -buf_list {$(CTS_BUF_LIST)}
 
 # Repair against the built tree in the hook, where the port delays are measured from it
 export SKIP_CTS_REPAIR_TIMING = 1

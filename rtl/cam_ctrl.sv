@@ -175,7 +175,10 @@ module cam_ctrl (
                          && !next.control.pending && !writing;
 
         // clock the control banks only while something can change
-        next.active = request || write || now.count != 0 || now.hold != 0 || history || last[3].valid
+        // A gap never runs with an empty queue, the bank's own launch flags must clear, and SL2 takes
+        // the other phase's last launch. Older launches change nothing here but idle, which a
+        // pending sleep keeps clocked through sleeping != idle.
+        next.active = request || write || now.count != 0 || last[0].valid || last[1].valid || last[3].valid
                    || now.pending || word_line_set || bit_lines_driven
                    || sleeping != now.busy || sleeping != now.idle;
         return next;

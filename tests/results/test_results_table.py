@@ -10,7 +10,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 MODEL = ["i_chain_ua", "c_ml1_ff", "t_compare_ns", "t1st_ns", "t1st_transient_ns", "t1st_err_pct", "t2nd_ns",
          "tprec_ns", "m", "throughput_random_msps", "throughput_repeat_msps", "eq1_msps", "eq1_err_pct",
          "conventional_msps", "speedup", "serial_msps", "violations", "answer_errors"]
-FLOW = ["area_um2", "leakage_uw", "switched_pf", "slack_slow_ns", "slack_fast_ns", "violations"]
+FLOW = ["flip_flops", "area_um2", "power_full_mw", "power_idle_mw", "leakage_uw", "switched_pf", "switched_idle_pf",
+        "slack_slow_45_ns", "slack_slow_55_ns", "slack_fast_45_ns", "slack_fast_55_ns", "violations"]
 failures = 0
 
 
@@ -20,7 +21,8 @@ def project(folder, values):
     (folder / "doc").mkdir()
     (folder / "signoff/lamsearch.limits.toml").write_text(
         '[[spec]]\nname = "t1st"\nfigure = "t1st.t1st_ns"\nmax = 1.2\nunit = "ns"\n'
-        '[[spec]]\nname = "margin"\nfigure = "mlmargin.miss"\nmin = 0.75\nunit = "VDD"\n')
+        '[[spec]]\nname = "margin"\nfigure = "mlmargin.miss"\nmin = 0.75\nunit = "VDD"\n'
+        '[[spec]]\nname = "ctrl_slack_slow"\nfigure = "ctrl_flow.slack_slow_ns"\nmin = 0\nunit = "ns"\n')
     (folder / "signoff/lamsearch.toml").write_text("")
     (folder / "signoff/cam_array.limits.toml").write_text("")
     (folder / "signoff/cam_array.toml").write_text("")
@@ -76,6 +78,16 @@ def main():
         project(folder, [("t1st", "ss_cold", "1.3"), ("margin", "tt", "0.9")])
         result = run(folder)
         check("unmet figure marked", result.returncode == 0 and "1.3 (unmet)" in table_line(folder, "t1st"))
+
+        # a logic bench's figure stands under no corner, not under tt, with its library named
+        folder = Path(scratch) / "logic"
+        project(folder, [("t1st", "tt", "0.5"), ("ctrl_slack_slow", "tt", "0.25")])
+        result = run(folder)
+        line = table_line(folder, "ctrl_slack_slow") if result.returncode == 0 else ""
+        check("logic figure under no corner", line.startswith("| ctrl_slack_slow | >= 0 ns | 0.25 |  |"), line)
+        check("slow library named", "slow library (1.08 V, 125 C)" in line, line)
+        line = table_line(folder, "t1st") if result.returncode == 0 else ""
+        check("transistor figure under tt", line.startswith("| t1st | <= 1.2 ns |  | 0.5 |"), line)
 
         # a run with no value, a missing values file and a missing model log fail
         folder = Path(scratch) / "novalue"

@@ -4,9 +4,10 @@ lamsearch-cam is a 16-word by 16-bit content-addressable memory hard macro on IH
 microcontroller's memory-protection and tag lookup. It searches with the synchronous overlapped
 scheme of Onizawa et al.: each word is split into a 4-bit first segment (key bits 3:0) on a NAND
 match line of 9T cells and a 12-bit second segment of three local NAND chains and a global match.
-A new key enters the array at every edge of a 200 MHz clock as long as neighbouring keys differ in
-their low nibble, which gives 400 Msearch/s. Keys that repeat a nibble within four keys run in slow
-mode. The macro uses sg13_lv devices only, on one supply of 1.08 to 1.32 V, from -40 to 85 C, and
+A new key enters the array at every edge of a 200 MHz clock, which gives 400 Msearch/s. When the
+controller launches a key, it looks at the three keys that follow it, counting one accepted at the
+same edge: if none of them has the launched key's low nibble, the next key follows one transition
+later (fast mode), otherwise four transitions later (slow mode). The macro uses sg13_lv devices only, on one supply of 1.08 to 1.32 V, from -40 to 85 C, and
 has a power-down mode that keeps the stored words.
 
 ![Block diagram](doc/block_diagram.png)
