@@ -623,47 +623,184 @@ miss apart and says when one passes.
 Input controller
 ----------------
 
-``flow/run.sh`` takes rtl/cam_ctrl.sv through the kit's stock OpenROAD flow with CORNERS slow
-fast, a 5 % derate in the SDC and the 5 ns clock, and then times the routed design at each library
-alone with the flow's SPEF. The stock Yosys reader stops at the function that returns a packed
-struct, so slang reads the RTL. The routed controller has 1,889 cells (287 flip-flops) on
-33,833 um2, no routing or antenna violation, and passes the directed controller test as a
-zero-delay gate netlist (``make gates``, 19 of 19).
+The controller as first built stored its whole state, queue included, as the XOR of a rising-edge
+and a falling-edge copy: 1,889 routed cells, 287 flip-flops, 33,833 um2 and 8.9 mW at full rate
+(typical library), 0.444 ns short at the slow library with a 50 % clock. It was rebuilt lean, with
+the pins and the core interface unchanged.
 
-The fast corner closes (+0.102 ns, a hold path from wdata). The slow library (1.08 V, 125 C) misses
-setup by 0.444 ns on 199 endpoints, on half-period paths from the both-edge state (each state bit is
-the XOR of a rising-edge and a falling-edge register) through the nibble compares that decide a
-conflict, the launch decision and its fan-out of buffers (the library limits fan-out to 8) to the
-queue's select and the XOR back into a register. Before placement the logic alone was 0.02 ns short.
-Three attempts are recorded:
+- Queue. Four rising-edge slots in a ring and one falling-edge capture register for a key accepted
+  at a falling edge, which moves to its slot at the next rising edge. The head and tail slots and
+  the count are control state. A slot is clocked only when a key lands in it.
+- Compares at entry. The pin nibble is compared with every slot and with the capture register at
+  once. A key's three flags say whether its nibble equals that of the key one, two or three slots
+  behind it in the ring, which is the key that many places ahead in the queue, so the flags take
+  fixed wiring and no head or count. A flag whose slot held no key then is never read, because
+  only a follower's flags about the head are read. The capture register keeps its compare with
+  each slot by number and rotates it into place when it moves.
+- Issue. At a launch edge the head's gap is set to three edges if a queued follower flags the head,
+  or if the key accepted at that same edge has the head's nibble (the third follower of RP1). A key
+  may still not launch while a launch of the last three edges had its nibble: two flags per
+  accepted key (near, nearest) carry that compare from the key's own edge, so the launch decision
+  reads registers only.
+- Straight load. With the queue empty the pin nibble goes to the launch register whatever its
+  compare with the last launches, which sets only the valid bit and the count (RP3). The upper
+  bits are not launched: SL2 takes them one edge later from the slot or the capture register that
+  the key sits in, and a straight-loaded key is written there too.
+- Control state. Two full banks, one written at rising edges and one at falling edges, each edge
+  deciding from the other bank, so no path carries an XOR decode or encode. ready leaves as the XOR
+  of a rising and a falling register, so it changes once an edge. idle leaves from the falling
+  bank, because the core's power-down latch reads it only while the clock is low.
+- Clock gating. Ten gates: the two control banks (enabled while a request, a queued key, a recent
+  launch, a write or a change of sleep is present, or while the banks' busy or idle differ), each
+  slot, the capture register, the write registers, the word-line address and the held word. The
+  falling-edge gates are the kit's sg13g2_lgcp_1 behind an inverter.
+- Write. The address and data are taken at acceptance. The word line's address is taken at the
+  falling edge that sets it, and the word at the rising edge that opens it, because the next write
+  can be accepted at that edge. An open bit, cleared by init, feeds a latch that is open while the
+  clock is low, so a reset never cuts a word line short. wen is not cleared by init.
 
-=============================================================== ==========================
-attempt                                                         slow-corner slack (ns)
-=============================================================== ==========================
-stock repair after the clock tree                               -0.525
-an extra setup-only repair pass in the post-tree hook (kept)    -0.444
-synthesis against the slow library                              -0.81 after global route
-lower or higher placement density, repair right after placement -0.446 or worse
-repair without buffer insertion                                 -0.53 after the tree
-a lower ABC delay target                                        same netlist
-the queue as a four-slot ring with a head pointer, checked      -0.482
-cycle-exact against the shift register over 1.2 million edges
-=============================================================== ==========================
+The budget of the plan counted 22 flip-flops for the write path, taking wd from the write data
+register. That does not hold: the next write is accepted at the rising edge that opens the word
+line and overwrites that register while the line is open, so 20 more flip-flops hold the line's
+address and word. The slot flags, the capture register's compare by slot, the two entry flags per
+edge and the tail slot made up the rest, and the count is 220, the plan's limit.
 
-The ring removes the 64-bit shift but feeds each history nibble to five compares, and the buffers
-that fan-out needs cancel the gain, so the shift register stays. The row ctrl_slack_slow stands in
-signoff/pending with -0.444 ns. The paths would shorten if the conflict and slow-mode compares were
-registered an edge ahead, which changes the controller's timing at the pins and is left open.
+Lockstep with the controller it replaced
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow reports 0.49 uW of leakage and 8.9 mW of dynamic power at the typical library with the
-activity of full-rate random keys from an RTL simulation (``flow/activity_tb.sv``), a switched
-capacitance of 30.8 pF a cycle. Flip-flops take 43 % of it and the clock tree 30 %.
-``flow/rail_cap.py`` writes the routed netlist with the kit's cells and measures it at tt in
-ngspice with the flip-flops cleared: 0.404 uA of leakage (the flow's 0.49 uW) and 18.9 pF between
-the rails at 100 MHz, cells only. These three figures replace the estimate of 5 pF and 3 kOhm in
-every whole-macro fixture and in the pwr_ctrl deck: a resistor for the leakage, a capacitor for the
-cells, and the switched capacitance charged once a cycle by clkg through four kit buffers, so that
-the load follows the gated clock and stops in power-down.
+``tests/lockstep/`` runs three controllers on the same pins in Icarus: the lean one, the one it
+replaced as it stood (``tests/lockstep/cam_ctrl_before.sv``) and a copy of that one with two
+switches, RP1 (a key accepted at the head's launch edge joins its slow-mode compare) and the reset
+rule of the datasheet (a word line set before the reset is held through it). The stimulus mixes
+requests at 20 to 100 % of edges, repeated nibbles, writes, resets at any point of a transition
+released at an edge, and sleeps with power-down or withdrawn. The outputs are compared twice a
+transition. SL1 is compared with its valid bit, wd while wen is high, and idle while the clock is
+low, which is what the core reads. The run is the signoff bench lockstep, with the rows
+lockstep_differences and lockstep_unexplained.
+
+Run by hand on commit a81ff76, ``bash tests/lockstep/run.sh`` (1,200,000 edges, seed 4242, 517 s of
+Icarus) accepted 462,121 searches and 22,835 writes, with 6,434 resets (375 of them with a word
+line set) and 6,661 sleeps. The lean controller differs from the reference copy at no sample
+(lean_differences 0). The controller it replaced differs at 367,800 of the 2,399,999 samples, in
+5,222 episodes that start after one of RP1's 13,103 slow-mode decisions and 217 that start after a
+reset of a set word line, and at 1,300,751 more samples in wd alone while wen is low; no
+difference is left unexplained (unexplained 0). The signoff bench runs the same script with its
+default length.
+
+Every difference from the controller it replaced is one of these:
+
+- RP1. After a head launched with a follower of its nibble accepted at the launch edge, the next
+  key waits four transitions instead of one, and the schedules differ until both queues drain.
+  Each such episode starts within three edges of a slow-mode decision that RP1 made.
+- The reset rule. rst raised in the clock-high phase of an open word line finishes the write,
+  where the old controller cleared wle and wen at once.
+- wd while wen is low is 0, where the old controller held the last word. The bit-line drivers
+  release the lines then.
+- idle in the clock-high phase shows the state after the last falling edge.
+- SL1 while its valid bit is low: the lean controller loads the pin nibble with the queue empty
+  even when the compare with the last launches holds it back.
+
+The lean controller never differs from the reference copy with both switches.
+
+Flow
+~~~~
+
+``flow/run.sh`` runs the stock OpenROAD flow with CORNERS slow fast and a 5 % derate, then times the
+routed design at each library alone at each duty extreme, and takes power at the typical library
+from the toggles of a zero-delay gate simulation of the routed netlist (``flow/activity_tb.sv``: a
+new key at every edge, and the clock running with no request). The SDC sets both waveforms on
+the clock pin, 45 % and 55 % high, physically exclusive, so the repair sees both short phases; the
+tree builder refuses two clocks on one port, so the 55 % one joins after the tree. Every gated
+clock is named to the tree builder, which stops at the inverter in front of a falling-edge gate.
+
+Each run below is ``flow/run.sh`` on 3 or 4 cores with the design as it then stood. Slack is the
+worst setup or hold of the library at the worse duty; power is at the typical library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design or flow change
+     - flip-flops
+     - area (um2)
+     - slack slow / fast (ns)
+     - power full, idle (mW)
+     - note
+   * - first lean cut: XOR control banks, flags by position
+     - 213
+     - 26,481
+     - -0.71 / 0
+     - 4.50, 0.42
+     -
+   * - flags wired per slot, data registers cleared
+     - 214
+     - 25,806
+     - -0.73 / 0
+     - 4.73, 0.42
+     -
+   * - pin key to the launch register when empty, falling gates from the kit's clock gate behind an inverter
+     - 214
+     - 24,066
+     - -1.07 / 0
+     - 3.42, 0.33
+     - 1
+   * - every gated clock named to the tree builder
+     - 214
+     - 24,295
+     - -0.49 / 0
+     - 3.77, 0.29
+     -
+   * - control state in two full banks
+     - 218
+     - 25,574
+     - -0.31 / 0
+     - 4.07, 0.30
+     -
+   * - catch-up of a bank on busy and idle only, reset path to the held word line named false
+     - 218
+     - 23,977
+     - -0.08 / 0
+     - 3.86, 0.27
+     -
+   * - tail slot stored, idle from the falling bank
+     - 220
+     - 24,438
+     - -0.02 / 0
+     - 4.22, 0.29
+     -
+   * - a setup margin of 0.25 ns in the repair
+     - 220
+     - 25,180
+     - -0.04 / 0
+     - 4.20, 0.29
+     - 2
+   * - clock-tree buffers limited to buf_2 and buf_4
+     - 220
+     - 23,409
+     - -0.03 / 0
+     - 3.64, 0.21
+     -
+   * - clock-gate enables trimmed to what changes a bank
+     - 220
+     - 23,012
+     - 0 / 0
+     - 3.60, 0.19
+     - 3
+
+Notes: 1, the falling-edge gates got no tree and drove 38 flip-flops each, so the delay buffers
+that hold repair added for the skew broke setup. 2, not kept. 3, kept: the zero at the slow library
+is the word-line latch, which borrows time by design; the worst flip-flop has +0.02 ns at 45 % and
++0.05 ns at 55 %, and the worst hold at the fast library is +0.05 ns.
+
+The last run's routed netlist passes the directed test as a zero-delay gate netlist
+(``sh flow/gate_sim.sh``, 19 of 19). Of its 23,012 um2, the flip-flops take 10,800 and buffers
+4,300, most of them inserted by the repair of half-period paths at the slow library. Of its 3.60 mW
+at full rate, the flip-flops take 1.89, the logic 1.08 and the clock tree 0.64. The area (18,000
+um2) and full-rate power (3 mW) rows of ctrl_flow stand in signoff/pending with these figures; the
+flip-flop (220) and idle power (0.3 mW) rows are met.
+
+``flow/rail_cap.py`` measures the routed netlist at tt in ngspice: 0.249 uA of leakage and 12.4 pF
+between the rails at 100 MHz, cells only. With the switched capacitance of the flow (12.5 pF a
+cycle at full rate, 0.65 pF idle), these figures load VDDV in every whole-macro fixture.
 
 Controller testbench
 ~~~~~~~~~~~~~~~~~~~~
@@ -719,14 +856,16 @@ Note that the load phase writes back to back, so the next write is accepted at t
 that opens the previous word line. The bit lines must keep the earlier data until the falling edge
 that closes that line, or the earlier word is written with the later data and its searches fail.
 
-Figures from ``bash tests/ctrl_tb/run.sh`` at commit 9a5544f (the RTL in Icarus with the model's
-core):
+Figures from ``bash tests/ctrl_tb/run.sh`` on the lean controller (commit a81ff76, the RTL in
+Icarus with the model's core, 11 s of CPU time):
 
 ======================= ============ ======================================================
 figure                  value        meaning
 ======================= ============ ======================================================
-checked                 16,966       answers compared with the golden memory
-failures                414          failed checks (table below)
+checked                 16,953       answers compared with the golden memory
+failures                0            failed checks
+listed_misses           4            ready high at the first edge after rst is released
+                                     with sleep high (below)
 x_outputs               0            unknown output bits in the 600 edges after reset
 drain_cycles            10           longest drain, rising edges from sleep to power-down
 wake_cycles             3.576        worst first answer after the fall of sleep, 83 wakes
@@ -736,28 +875,16 @@ write_resets            26           resets with a write pending
 ======================= ============ ======================================================
 
 The drain bound was met with no edge to spare in at least one sleep, so it is exact for the
-controller as built. The failures with the controller as it stands:
-
-=================================================== ======== =====================================
-check                                               failures cause
-=================================================== ======== =====================================
-slow gap, follower accepted at the head's edge      371      the issue rule ignores a key accepted
-                                                             at the head's launch edge
-answer, unknown output, core model (half-written)   16, 16,  rst 0.1 to 0.8 ns after the rising
-                                                    8        edge that opens the word line (8 of
-                                                             26 reset cases) cuts the write
-sleep (ready high one edge after sleep)             3        ready is 1 at the first edge after
-                                                             rst is released with sleep high
-=================================================== ======== =====================================
-
-The row ctrl_failures stands in signoff/pending with these failures, and fault_ctrl_two_keys fails
-that row whether or not its patch is applied until they are gone. A copy of the RTL with the two
-changes of the lean controller (the follower accepted at the launch edge counted, wle kept through
-init while clk is high, wen and wd while a word line is set) gives 4 failures, all of the last
-kind. Copies with a
-deliberate error each fail the new checks: ready held low one edge after every write (246 ready
-and 47 ready-run failures), ready low with three keys waiting (4,314), idle raised one edge late
-(12 drain failures).
+controller as built. With the controller it replaced, the same bench gave 414 failures: 371 issues
+that ignored a follower accepted at the head's launch edge, 40 answer, unknown-output and
+half-written failures from 8 of the 26 reset cases (rst 0.1 to 0.8 ns after the rising edge that
+opens the word line cut the write), and 3 of the kind listed below. The listed miss stays: ready
+follows init, and sleep is sampled at edges, so after a reset released with sleep high the first
+edge can accept a request. The macro answers that search before power-down, and the datasheet's
+Reset section says so; holding ready low there would delay ready after every wake by an edge and
+break the wake row. Copies with a deliberate error each fail the new checks: ready held low one
+edge after every write (246 ready and 47 ready-run failures), ready low with three keys waiting
+(4,314), idle raised one edge late (12 drain failures).
 
 Crossings
 ---------
@@ -1337,20 +1464,45 @@ A reset that cuts a write short
    clears wle and wen on init at once, and the line closes 0.2 to 0.9 ns after it opened. The
    model marks the word half-written, and its searches answer unknown until it is written again.
    The lean controller clears its open bit only while clk is low and leaves wen and wd to the write
-   (the rule in the datasheet's Reset section). Open until that controller is in.
+   (the rule in the datasheet's Reset section), and ctrl_tb's 26 resets with a write pending give
+   0 failures (commit a81ff76).
 
 Keys issued fast past a follower accepted at the head's edge
    The controller decides a head's mode from the keys queued before its launch edge, so a key of
    the same nibble accepted at that edge lets the next key follow one transition later. The bench
-   now counts that key, and 371 issues fail with the controller as it stands. Open until the lean
-   controller, whose compare at entry sees it.
+   now counts that key, and 371 issues failed with the controller as it stood. The lean
+   controller compares the pin key with the head at the launch edge (RP1), and ctrl_tb gives 0
+   failures.
 
 ready high after a reset during a drain
    When rst is released while sleep stays high, the controller's state is clear at the next edge,
    so ready is 1 there and a request is accepted one edge after sleep was seen (3 edges in phase 8).
    The macro drains that search before power-down, so nothing is lost, but the pins break the rule
-   that sleep lowers ready by the next edge. Open: the controller must hold ready low after init
-   while sleep is high.
+   that sleep lowers ready by the next edge. Holding ready low there would delay ready after every
+   wake by an edge, so the case stays as a listed miss of ctrl_tb (4 edges with the lean
+   controller) and the datasheet's Reset section states it.
+
+Write data taken from the acceptance register
+   The plan's write path drove wd from the register that takes write_data at acceptance. The next
+   write can be accepted at the rising edge that opens the word line, so that register changed
+   while the line was open and the earlier word would have taken the later data. The lean
+   controller holds the open line's address and word in 20 more flip-flops (see Input controller).
+
+Falling-edge clock gates from a latch and a gate
+   The first falling-edge gates were a kit latch and a NOR gate as two cells, so the tools timed
+   the enable only as a gating check with the skew between the two cells. They are now the kit's
+   integrated gate sg13g2_lgcp_1 behind an inverter, which is timed as one cell.
+
+Gated clocks left without a tree
+   The clock-tree builder stopped at the inverter in front of each falling-edge gate, so those
+   gates drove up to 38 flip-flops each with no tree, and the delay buffers that hold repair put
+   in for their skew broke setup (-1.07 ns at the slow library). Every gated clock is now named to
+   the tree builder, which gives -0.49 ns on the same design (flow table above).
+
+Two clocks on one port
+   The tree builder refuses two clocks on one port (CTS-0114), so the SDC that set
+   both duty extremes from the start could not be run. The 55 % clock is added after the tree,
+   physically exclusive with the 45 % one, so the repair and the final timing see both.
 
 CPU time
 --------

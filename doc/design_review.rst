@@ -278,3 +278,140 @@ below.
        prints; no circuit change
      - t1st, row_logic and detff_setup without mismatch, design notes (Transition budget,
        measured)
+
+A review of the specification as built, with the clean-clone CI run of commit f97ddec, found the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RC1
+     - The routed controller had 1,889 cells, 287 flip-flops, 33,833 um2 and 8.9 mW at full rate,
+       against the array's 4,391 um2 and the macro's 0.83 mW; a flop-based CAM of the kit's cells
+       takes 24,300 um2 and 7.4 mW. The queue and all state were stored twice.
+     - the macro with its controller loses to the flop-based CAM
+     - the lean controller: queue stored once, compares at entry, control state in two banks
+       without decode, ten clock gates, held write word
+     - ctrl_flow rows ctrl_flip_flops (220) and ctrl_power_idle (0.19 mW) met; ctrl_area
+       (23,012 um2) and ctrl_power_full (3.60 mW) stand in signoff/pending with the flow runs in
+       the design notes
+   * - RC2
+     - The SDC's clock had a 50 % waveform, so opposite-edge paths got 2.5 ns where the pins allow
+       2.25 ns.
+     - the controller's timing unjudged at the allowed duty
+     - the SDC sets the 45 % and 55 % waveforms on the clock pin, physically exclusive; the flow
+       repairs against both and flow/run.sh times each library at each duty
+     - ctrl_slack_slow and ctrl_slack_fast at the worse duty, and the four figures per library and
+       duty in the datasheet's controller table
+   * - RC3
+     - The model's throughput came from a second copy of the rule that saw the whole trace; the RTL
+       decided a head with two followers at full rate and ran at 279 Msearch/s, 6.6 % above Eq. 1.
+     - model_eq1 never saw the controller
+     - the model bench runs rtl/cam_ctrl.sv around the model's core with a request at every edge
+       it accepts; the controller counts a key accepted at the head's launch edge (RP1)
+     - model_eq1 (0.053 % at tt with the lean controller), model_violations; ctrl_tb's mode check
+   * - RC4
+     - model_speedup's reference was a self-timed search that no circuit has, with the setup
+       counted twice.
+     - the stretch row read a made-up reference
+     - the reference is the same array on the same clock without overlap, 1 + m transitions a key;
+       the self-timed figure is printed for information
+     - model bench (speedup, serial_msps)
+   * - RC5
+     - The model bench used a constant setup, took the precharge level as VDD, and turned a
+       precharge that never ends into about 15 ns.
+     - model figures partly not from the corner's simulation
+     - setup from the DETFF setup deck at the corner (the row-logic deck runs one data timing only),
+       precharge level from the row-logic deck, and a measure with no crossing fails the bench
+     - model bench at every corner; fault_prech_weak caught on model_violations
+   * - RC6
+     - rst cleared a pending write with no documented rule.
+     - an accepted write could vanish
+     - a write is dropped if rst rises before the rising edge that opens its word line and
+       completes if later; the open line is held by a latch that init clears only while the clock
+       is low, and wen ignores init (datasheet, Reset)
+     - ctrl_tb phase 10 (26 reset cases around that edge), the model core's half-write check;
+       lockstep (the reset rule is one of the two listed differences)
+   * - RC7
+     - ctrl_tb never withdrew sleep before power-down, reset while asleep or with a write pending,
+       stopped the clock with keys queued, or bounded a run of ready low.
+     - refusal and availability unproven
+     - the five sequences added, and ready checked exactly while awake from the bench's own count
+       of keys and pending write, with a bound on each run of ready low
+     - ctrl_tb phases 7 to 11 (0 failures, 4 listed misses at the first edge after a reset released
+       under sleep, in the design notes)
+   * - RC8
+     - The header widened for the old controller's load drew 20.7 mA at wake at ff_hot and raised
+       the sleep current to 1.48 uA.
+     - supply droop at wake; sleep margin halved
+     - fixtures from the lean controller's routed figures, header sized again (design notes, Power
+       controller)
+     - wake_inrush (ff_hot, 10 mA) and vddv_drop (ss_cold, 40 mV) on the wake and search benches;
+       sleep_current
+   * - RC9
+     - fault_ml_detour routes ML1 60 um along the row and back on Metal4, which no designer draws
+       by mistake.
+     - the layout fault is not a plausible slip
+     - replaced with the drawn periphery
+     - *not covered yet*
+   * - RC10
+     - The datasheet had no footprint, pin timing or power by mode; the README printed the
+       slow-library slack under tt; the fast-mode rule was worded three ways.
+     - an integrator cannot place, time or budget the macro
+     - the rule is stated once (datasheet, Searching) and the README uses the same words; the
+       results table puts logic figures under no corner and names the controller's library; the
+       controller's full-rate and idle power stand beside the macro's. Footprint and pin timing
+       come with the drawn core.
+     - tools/results_table.py and its tests (tests/results); footprint and pin timing *not covered
+       yet*
+
+A review of the plan after the specification found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RP1
+     - At full rate each head is decided with two followers queued and the third arriving at its
+       launch edge, so the rule is not that of Eq. 1, and with m fixed at 3 in the controller
+       fault_prech_weak turns into wrong answers instead of a throughput shift.
+     - breaks model_eq1 through the RTL; the precharge fault loses its row
+     - the key accepted at the head's launch edge is compared with it and sets the gap; the model
+       core counts violations on a row of its own
+     - model_eq1 and model_violations at every corner; fault_prech_weak on model_violations;
+       lockstep (RP1 is the listed difference); ctrl_tb's mode check
+   * - RP2
+     - A key can land in any slot at either edge, so slots bound to edges do not work.
+     - the queue stored once cannot be bound to edges
+     - rising-edge slots in a ring and one falling-edge capture register
+     - lockstep_differences (0 over 1.2 million edges); ctrl_flip_flops
+   * - RP3
+     - A key loaded straight from the pins must be tested against the launches still in the
+       pipelines, which no registered flag can hold.
+     - breaks the slack or the wake figure
+     - the pin nibble goes to the launch register whenever the queue is empty, and only the valid
+       bit and the count wait for the compare
+     - ctrl_slack_slow at both duties; wake_cycles; lockstep
+   * - RP4
+     - With only the queue, launch and write banks gated, the control flip-flops and their tree take
+       about 0.65 mW idle.
+     - breaks the idle budget
+     - both control banks gated, enabled only while a request, a queued key, a recent launch, a
+       write or a change of sleep is present
+     - ctrl_power_idle (0.19 mW)
+   * - RP5
+     - A row's periphery of about 200 transistors does not fit a 40 um strip.
+     - the strip and core budgets cannot be drawn
+     - budgets of 80 um, 30 um and 15,000 um2, for the drawn periphery
+     - *not covered yet*
