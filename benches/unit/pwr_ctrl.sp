@@ -27,11 +27,12 @@ xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init 
 * The 1.7 kOhm stands for the core's average search current and is left on during wake-up to be
 * on the safe side. The controller's switched capacitance is charged once a cycle by clkg, half at
 * rising edges through kit buffers and half at falling edges through kit inverters, beside its
-* cells' rail capacitance.
-.param cctl=18.9p cswitch=30.8p
+* cells' rail capacitance and its leakage. The controller's figures match tools/gen_fixture.py.
+.param cctl=9p cswitch=10p rctl=6Meg
 cvddv vddv 0 2.1p
 rvddv vddv 0 1.7k
 cctl vddv 0 {cctl}
+rctlleak vddv 0 {rctl}
 xctlroot ctl_clock clkg vddv 0 sg13g2_buf_1
 xctlsw0 ctl_switch0 ctl_clock vddv 0 sg13g2_buf_16
 xctlsw1 ctl_switch1 ctl_clock vddv 0 sg13g2_buf_16
@@ -68,13 +69,17 @@ cm15 m15 0 5f
 
 * replica of both header devices at full drain voltage, for their share of the sleep current
 vrep vrepd 0 {vdd}
-xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=64u l=0.13u ng=16
-xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=160u l=0.13u ng=40
+xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=92u l=0.35u ng=23
+xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=400u l=0.15u ng=100
+
+* supply current while a wake is under way, from the fall of sleep to the release of init
+bwake wake_supply 0 v=-i(vdut)*u(v(init)-{vdd/2})*u({vdd/2}-v(sleep))
 
 .tran 10p 134n
 
 * awake, rail drop at the search current
 .meas tran vddv_drop_avg avg par('v(vdd)-v(vddv)') from=10n to=20n
+.meas tran vddv_drop_max max par('v(vdd)-v(vddv)') from=10n to=20n
 .meas tran t_power_on_init trig v(rst) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=1
 
 * power-down entry with idle just after a rising edge, last clkg high phase
@@ -92,35 +97,39 @@ xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=160u l=0.13u ng=40
 .meas tran i_header_leak_ua find par('-i(vrep)*1e6') at=50n
 
 * wake, sleep falling just after a rising edge
-.meas tran t_vddv_95 trig v(sleep) val={vdd/2} fall=1 targ v(vddv) val={0.95*vdd} rise=1
-.meas tran i_inrush_peak min i(vdut) from=57n to=62n
-.meas tran i_inrush_ma param='-i_inrush_peak*1e3'
+.meas tran t_vddv_95 trig v(sleep) val={vdd/2} fall=1 targ v(vddv) val={0.95*vdd} rise=1 td=57.3n
+.meas tran i_inrush_peak max v(wake_supply) from=57n to=66n
+.meas tran i_inrush_ma param='i_inrush_peak*1e3'
 .meas tran t_wake_init trig v(sleep) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=2
 .meas tran wake_margin param='t_wake_init-t_vddv_95'
 .meas tran wake_cycles param='t_wake_init/5n'
+.meas tran vddv_init_frac find par('v(vddv)/v(vdd)') when v(init)={vdd/2} fall=2
 .meas tran t_wake_ready trig v(sleep) val={vdd/2} fall=1 targ v(ready) val={vdd/2} rise=1 td=57n
 
 * wake, sleep falling just after a falling edge
-.meas tran t_vddv_95_b trig v(sleep) val={vdd/2} fall=2 targ v(vddv) val={0.95*vdd} rise=2
-.meas tran i_inrush_peak_b min i(vdut) from=80n to=85n
-.meas tran i_inrush_ma_b param='-i_inrush_peak_b*1e3'
+.meas tran t_vddv_95_b trig v(sleep) val={vdd/2} fall=2 targ v(vddv) val={0.95*vdd} rise=1 td=80.1n
+.meas tran i_inrush_peak_b max v(wake_supply) from=80n to=88n
+.meas tran i_inrush_ma_b param='i_inrush_peak_b*1e3'
 .meas tran t_wake_init_b trig v(sleep) val={vdd/2} fall=2 targ v(init) val={vdd/2} fall=3
 .meas tran wake_margin_b param='t_wake_init_b-t_vddv_95_b'
 .meas tran wake_cycles_b param='t_wake_init_b/5n'
+.meas tran vddv_init_frac_b find par('v(vddv)/v(vdd)') when v(init)={vdd/2} fall=3
 
 * wake, sleep falling just before a rising edge
-.meas tran t_vddv_95_c trig v(sleep) val={vdd/2} fall=3 targ v(vddv) val={0.95*vdd} rise=3
-.meas tran i_inrush_peak_c min i(vdut) from=101.5n to=106.5n
-.meas tran i_inrush_ma_c param='-i_inrush_peak_c*1e3'
+.meas tran t_vddv_95_c trig v(sleep) val={vdd/2} fall=3 targ v(vddv) val={0.95*vdd} rise=1 td=101.7n
+.meas tran i_inrush_peak_c max v(wake_supply) from=101.5n to=110n
+.meas tran i_inrush_ma_c param='i_inrush_peak_c*1e3'
 .meas tran t_wake_init_c trig v(sleep) val={vdd/2} fall=3 targ v(init) val={vdd/2} fall=4
 .meas tran wake_margin_c param='t_wake_init_c-t_vddv_95_c'
 .meas tran wake_cycles_c param='t_wake_init_c/5n'
+.meas tran vddv_init_frac_c find par('v(vddv)/v(vdd)') when v(init)={vdd/2} fall=4
 
 * wake, sleep falling just before a falling edge
-.meas tran t_vddv_95_d trig v(sleep) val={vdd/2} fall=4 targ v(vddv) val={0.95*vdd} rise=4
-.meas tran i_inrush_peak_d min i(vdut) from=124n to=129n
-.meas tran i_inrush_ma_d param='-i_inrush_peak_d*1e3'
+.meas tran t_vddv_95_d trig v(sleep) val={vdd/2} fall=4 targ v(vddv) val={0.95*vdd} rise=1 td=124.2n
+.meas tran i_inrush_peak_d max v(wake_supply) from=124n to=132n
+.meas tran i_inrush_ma_d param='i_inrush_peak_d*1e3'
 .meas tran t_wake_init_d trig v(sleep) val={vdd/2} fall=4 targ v(init) val={vdd/2} fall=5
 .meas tran wake_margin_d param='t_wake_init_d-t_vddv_95_d'
 .meas tran wake_cycles_d param='t_wake_init_d/5n'
+.meas tran vddv_init_frac_d find par('v(vddv)/v(vdd)') when v(init)={vdd/2} fall=5
 .end
