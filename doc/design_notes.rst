@@ -310,10 +310,71 @@ transition and these slacks by the same amount, so at 250 MHz (1.8 ns high phase
 local window would close 0.03 ns before the slowest local sense at ss_cold. The next speed step has
 to start at the search-line drivers and en.
 
-Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
-five rail levels), so with the controller's estimated 5 pF the header charges about 7.1 pF.
+Power controller
+~~~~~~~~~~~~~~~~
 
-Power controller (``benches/unit/pwr_ctrl.sp``, 7.1 pF and 1.2 kOhm on VDDV):
+The header is a weak stage that turns on as soon as power-down ends and a strong stage that a
+level sense turns on once VDDV is up. Both are sized against two limits of the plan's sleep and wake
+budget: a peak supply current at wake of 10 mA at ff_hot, and VDDV within 40 mV of VDD at ss_cold
+while the macro searches at full rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W / L (um)
+     - reason
+   * - xhw
+     - 92 / 0.35, 23 fingers
+     - The in-rush is set by its saturation current, 8.8 mA at ff_hot with VDDV at 0 V. At 0.35 um that current is 1.8 times its ss_cold value, against 2.6 times at 0.13 um, so the same ff_hot limit leaves 4.9 mA to lift the rail at ss_cold.
+   * - xpv1, xnv1
+     - 0.6 / 0.13 and 0.3 / 1
+     - The sense trips where its PMOS turns off, near VDD - abs(Vtp): early at ss_cold, where the strong header is needed, and at about 0.7 VDD at ff_hot, where the weak header has done most of the charge. xnv1 is gated by pd_n, so the sense draws nothing in power-down.
+   * - xns3
+     - 1.5 / 1
+     - Ramps the strong header's gate slowly, so that its turn-on and the clock edges of the wake add less than 1 mA to the weak header's peak at ff_hot. The long channel narrows the spread of the ramp between corners.
+   * - xhs
+     - 400 / 0.15, 100 fingers
+     - Sets the drop while searching. For the same width, its on-resistance at ss_cold times its off-current at ff_hot is 5,200 ohm nA against 9,000 at 0.13 um, which keeps the sleep current where it was.
+   * - xnd2
+     - 6
+     - Turns the weak header on. Its gate is four times that of the 64 um header, and at ss_cold every 0.1 ns of the rail's rise counts.
+   * - xpd2, xps3, xns2, xpsoff
+     - 4, 4, 0.45, 4
+     - Turn both headers off promptly at power-down. xpsoff pulls the strong gate up from pd_n, one stage ahead of the clamp.
+   * - xpcg, xncg
+     - 0.3 / 0.5 and 1
+     - Drive the clamp, which turns on slowly, after the headers are off, and off one stage ahead of the weak header at wake.
+
+The currents and the leakage figures in this table are DC operating points of one 4 um finger at
+the corners, run by hand on the kit's models with the corner lines that signoff writes.
+
+Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
+five rail levels). The controller adds its cells' rail capacitance, its leakage and a switched
+capacitance charged at every clkg edge. Until the lean controller has its own routed figures, the
+fixtures and the pwr_ctrl deck carry provisional ones:
+
+========================================= ==========
+controller load on VDDV                   provisional
+========================================= ==========
+cells' rail capacitance                   9 pF
+switched capacitance a cycle, full rate   10 pF
+leakage                                   0.2 uA
+========================================= ==========
+
+The three figures are set once in ``CONTROLLER`` in ``tools/gen_fixture.py`` and once in the
+``.param`` line of ``benches/unit/pwr_ctrl.sp``, where ``rctl`` is 1.2 V over the leakage.
+
+To take the final figures, change the three values in ``CONTROLLER`` and the matching ``.param``
+line of the pwr_ctrl deck, then run ``python3 tools/gen_fixture.py build/macro.inc build/asleep.inc``,
+copy both files to ``benches/`` and check them with ``make check-generated``. Then rerun the
+pwr_ctrl deck at every corner and the whole-macro runs listed below.
+
+The pwr_ctrl deck (``signoff sim`` of pwr_ctrl at each corner on this branch, schematic) loads VDDV
+with the core's 2.1 pF, 1.7 kOhm for its average search current (left on through the wakes) and the
+provisional controller load. It wakes the block four times, with sleep falling just after a rising
+edge (a), just after a falling edge (b), just before a rising edge (c) and just before a falling
+edge (d). The in-rush is the peak supply current from each fall of sleep to the release of init.
 
 .. list-table::
    :header-rows: 1
@@ -324,43 +385,83 @@ Power controller (``benches/unit/pwr_ctrl.sp``, 7.1 pF and 1.2 kOhm on VDDV):
      - ff_hot
      - sf_cold
      - fs_hot
-   * - sleep fall to VDDV at 0.95 VDD (ns)
-     - 2.16
-     - 3.59
-     - 1.47
-     - 2.59
-     - 1.92
-   * - peak in-rush (mA)
-     - 6.15
-     - 3.54
-     - 9.23
-     - 4.98
-     - 8.63
-   * - least margin from VDDV good to init release (ns)
-     - 1.22
-     - 0.10
-     - 1.76
-     - 0.93
-     - 1.38
-   * - VDDV drop awake at about 1 mA (mV)
-     - 15.8
-     - 17.9
-     - 13.4
-     - 13.6
-     - 17.9
+   * - in-rush, highest of the four wakes (mA)
+     - 7.01
+     - 5.07
+     - 9.45
+     - 6.30
+     - 7.85
+   * - sleep fall to VDDV at 0.95 VDD, slowest wake (ns)
+     - 4.55
+     - 5.17
+     - 4.10
+     - 4.61
+     - 4.50
+   * - earliest release of init (ns)
+     - 3.38
+     - 5.29
+     - 3.22
+     - 3.52
+     - 3.31
+   * - VDDV at that release (VDD)
+     - 0.814
+     - 0.963
+     - 0.886
+     - 0.836
+     - 0.804
+   * - VDDV drop awake, average and lowest (mV)
+     - 17.3, 38.5
+     - 17.8, 28.6
+     - 15.6, 47.8
+     - 14.7, 31.8
+     - 19.5, 44.5
+   * - header leakage at full drain voltage (uA)
+     - 0.009
+     - 0.000
+     - 0.740
+     - 0.001
+     - 0.060
 
-The table above is from the header of 26 um and 100 um with the estimated controller load. With the
-routed controller's load the header is 64 um and 160 um (see the design failures), and the same
-deck (``signoff sim`` by hand, ss_cold and ff_hot) gives an average drop awake of 39 and 54 mV, the
-rail at 0.95 VDD 4.8 ns after sleep falls at ss_cold, 0.9 ns ahead of the release of init, and a
-peak supply current at wake of 8.1 mA at ss_cold and 20.7 mA at ff_hot, above the plan's 10 mA.
-Much of that peak is the controller's switched capacitance drawn at the clock edges of the wake.
+The in-rush is at most 9.45 mA, at ff_hot. There it is the weak header's current plus the strong
+header's turn-on and the clock edges that fall inside the wake. The rail then takes 4.1 to 5.2 ns
+to reach 0.95 VDD, so init is now released before the rail is at 0.95 VDD when sleep falls just
+before a clock edge that the wake counter counts (wake c at every corner but ss_cold, 0.80 to
+0.89 VDD at the release). No clock edge reaches the core or the controller between that release and
+the next edge E3, where the first key is accepted. E3 comes one period after the first counted
+edge, and so at least 5 ns plus the time that pd takes to clear (0.34 ns at ss_cold) after sleep
+falls. The rail is at 0.95 VDD 0.17 ns ahead of it at ss_cold and 0.66 ns or more ahead at the
+other corners. At ss_cold wake c falls inside the time that pd takes to clear, so its first edge is not
+counted there, and the earliest release in the deck is wake b's. Note that the 0.17 ns margin is
+read against an ideal controller in the co-simulation. Once the controller's cells sit on VDDV, its
+key path into the launch register at E3 must be checked with the rail as it is then.
 
-init is released at the second clock edge after power-down ends, for sleep falling just after or
-just before either clock edge. The 2 ns rail rise of the plan is met only at the fast corners: the
-header's current at ff_hot is about 2.6 times that at ss_cold, so with in-rush held under 10 mA at
-ff_hot the rail needs 3.6 ns at ss_cold, which still ends before init is released. In power-down
-at ff_hot the controller draws 0.55 uA with the clock running, 0.44 uA of it through the header.
+Whole-macro runs (``signoff sim`` on this branch, schematic periphery, extracted array, the
+provisional controller load):
+
+========================= =========================================================== ==========
+run                       figures                                                     analysis
+========================= =========================================================== ==========
+wake, ff_hot              WAKEFF
+wake, ss_cold             WAKESS
+search, ss_cold           SEARCHSS
+sleep, ff_hot             SLEEPFF
+========================= =========================================================== ==========
+
+The project rows wake_inrush (``wake.inrush_ma``, at most 10 mA at ff_hot) and vddv_drop
+(``search.vddv_drop_mv``, at most 40 mV at ss_cold) hold these two limits. The wake deck reads the
+in-rush from a probe that carries the supply current while sleep is low and init is high, and is
+zero otherwise, so one maximum over the run covers the three wakes without their release times.
+The search deck takes the drop as VDD less the lowest VDDV from the end of the opening reset to the
+end of the run, the dips at clock edges included. Both measures are a maximum or a minimum over a
+fixed window, which cannot fail. Note that the whole-macro wake deck's third release (just before a
+rising edge) reaches the pins 50 ps before that edge, which the wake counter does not count, so its
+init is released at the third edge like the first release. The shortest wake is covered by the
+pwr_ctrl deck alone.
+
+The edge currents of the controller's load set a floor under the in-rush figure. Once the strong
+header is on, each clkg edge draws 9 to 10 mA from the supply at ff_hot in these fixtures, whatever
+the header's size, and one or two such edges fall inside every wake. At ff_hot the drop awake is
+larger than at ss_cold (47.8 mV in the pwr_ctrl deck), but the rail is then at 1.27 V or more.
 
 Drawn core
 ----------
@@ -555,7 +656,8 @@ ngspice with the flip-flops cleared: 0.404 uA of leakage (the flow's 0.49 uW) an
 the rails at 100 MHz, cells only. These three figures replace the estimate of 5 pF and 3 kOhm in
 every whole-macro fixture and in the pwr_ctrl deck: a resistor for the leakage, a capacitor for the
 cells, and the switched capacitance charged once a cycle by clkg through four kit buffers, so that
-the load follows the gated clock and stops in power-down.
+the load follows the gated clock and stops in power-down. The lean controller replaces them with provisional
+figures until its own routed run (see Power controller above).
 
 Crossings
 ---------
@@ -590,7 +692,7 @@ VDDV good to init release (pwr_ctrl)           ss 85 C               0.127 ns
 
 en's margin over the slowest line is smallest with fast devices at -40 C, where the fast corner's
 cold crossing leaves it at 0.087 ns. The margin from the gated rail's 0.95 VDD to the release of init
-(the third wake case of ``benches/unit/pwr_ctrl.sp``) is 0.127 ns with slow devices at 85 C and
+(the third wake case of ``benches/unit/pwr_ctrl.sp``, with the header of 26 um and 100 um) is 0.127 ns with slow devices at 85 C and
 0.10 ns at ss_cold, so the slow process sets it at either temperature.
 
 Mismatch
@@ -1093,6 +1195,41 @@ Search and wake failed at ss_cold with the routed controller's load
    the wake bench then gives 16 of 16 at ss_cold, and the sleep deck 1.479 uA at ff_hot against
    1.141 uA before (``signoff sim`` by hand). A header of 104 um and 200 um also woke right and gave
    1.756 uA asleep.
+
+In-rush at wake twice the plan with the lean controller's load
+   With the provisional load of the lean controller, the header of 64 um and 160 um at 0.13 um drew
+   20.2 mA at ff_hot in the pwr_ctrl deck, and the whole-macro wake deck's trace at ff_hot showed
+   19.4 to 20.1 mA at its three releases, against the plan's 10 mA. Nearly all of it was the weak
+   header's saturation current while VDDV was still below 0.3 V. A weak header of 24 to 32 um at
+   0.13 um brought ff_hot to 14 mA, set now by the strong header's turn-on, and left VDDV at only
+   0.67 to 0.81 VDD at the earliest release of init at ss_cold, because a 0.13 um PMOS carries 2.6
+   times more current at ff_hot than at ss_cold. Slowing the strong gate's pull-down to 0.3 um
+   held ff_hot near 10 mA but left the rail at 0.74 to 0.85 VDD at every release at ss_cold. Fix:
+   the weak header has a 0.35 um channel (1.8 times between the corners), the level sense trips
+   near VDD - abs(Vtp), and the strong gate is ramped by a long pull-down (see Power controller
+   above). These runs used the pwr_ctrl deck as ``signoff sim`` wrote it, run again by hand with
+   the candidate sizes.
+
+Gated rail 55 mV low while searching at ss_cold
+   With the same load and the old header, the whole-macro search deck at ss_cold read its lowest
+   VDDV as 1.0245 V, 55.5 mV below VDD, of which about 28 mV was the average current's drop. The
+   strong header is now 400 um at 0.15 um, and the same deck gives 36.7 mV. A 0.15 um channel was
+   chosen over 0.13 um because it halves the off-current for the same on-resistance, so the sleep
+   current did not rise with the width.
+
+Crowbar current at power-down
+   With the larger header gates the clamp, gated by pd like the weak header, conducted while the
+   strong header was still turning off, and the pwr_ctrl deck drew a peak of 12.9 mA at ff_hot as
+   power-down began (9.2 pC in 10 ns). The strong gate is now also pulled up from pd_n, one stage
+   earlier, and the clamp has its own slow driver, so both headers are off before it conducts: the
+   peak is 9.3 mA, the load of the last falling clock edge, and the charge 3.6 pC, as with the old
+   header (3.5 pC).
+
+Rail-rise times that counted the power-up
+   The pwr_ctrl deck timed VDDV's rise to 0.95 VDD by counting rises from the start of the run. With
+   the controller's clocked load the count included the power-up and the rail's recovery from
+   clock-edge dips, and the deck printed rise times of -54 to -106 ns at ff_hot. Each rise is now
+   counted from its own fall of sleep.
 
 Extracted names in the model bench's decks
    The model bench first ran the row logic deck as it stands, and ngspice stopped on its .ic lines

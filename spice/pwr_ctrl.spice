@@ -21,8 +21,8 @@ xna3 pd_a idle_n pa_m VSS sg13_lv_nmos w=0.15u l=0.13u
 xna4 pa_m pd_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpd1 pd_n pd_a VDD VDD sg13_lv_pmos w=2u l=0.13u   $ clock gate, wake counter clears and pd driver
 xnd1 pd_n pd_a VSS VSS sg13_lv_nmos w=1u l=0.13u
-xpd2 pd pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u       $ weak header gate and clamp; the long weak header has four times the gate
-xnd2 pd pd_n VSS VSS sg13_lv_nmos w=3u l=0.13u       $ turns the weak header on
+xpd2 pd pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u       $ weak header gate; the long weak header has four times the gate
+xnd2 pd pd_n VSS VSS sg13_lv_nmos w=6u l=0.13u       $ turns the weak header on; wide for its long gate, since every 0.1 ns counts at ss_cold
 
 * clock block at the pin, clkg = clk and not pd
 * clk sits next to the output so that a blocked clock only moves one internal node.
@@ -130,19 +130,24 @@ xnr5 init init_b VSS VSS sg13_lv_nmos w=4u l=0.13u
 * ss_cold, where the strong header is needed early, and at 0.7 VDD at ff_hot, where the weak
 * header has done most of the charge. A long pull-down ramps the strong header's gate, so that its
 * turn-on and the clock edges of the wake add little at ff_hot.
-xhw VDDV pd VDD VDD sg13_lv_pmos w=92u l=0.35u ng=23     $ 8.3 mA at ff_hot, 4.8 mA at ss_cold
+xhw VDDV pd VDD VDD sg13_lv_pmos w=92u l=0.35u ng=23     $ 8.8 mA at ff_hot, 4.9 mA at ss_cold, VDDV at 0 V
 xpv1 vlow VDDV VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ VDDV level sense
-xnv1 vlow pd_n VSS VSS sg13_lv_nmos w=0.15u l=1u    $ weak, so the PMOS sets the trip; off in power-down
+xnv1 vlow pd_n VSS VSS sg13_lv_nmos w=0.3u l=1u    $ weak, so the PMOS sets the trip; off in power-down
 xps1 ps pd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xps2 strong_n vlow ps VDD sg13_lv_pmos w=0.3u l=0.13u
 xns1 strong_n vlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xns2 strong_n pd VSS VSS sg13_lv_nmos w=0.45u l=0.13u   $ turns the wider xps3 on promptly at power-down
 xps3 sgate strong_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns the strong header off promptly
+xpsoff sgate pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns it off one stage ahead of the clamp at power-down
 xns3 sgate strong_n VSS VSS sg13_lv_nmos w=1.5u l=1u   $ slow turn-on; long, so the ramp varies less between corners
 xhs VDDV sgate VDD VDD sg13_lv_pmos w=400u l=0.15u ng=100  $ drop under 40 mV at ss_cold; 0.15 um halves the leakage of 0.13 um at equal on-resistance
 
 * clamp of the gated rail in power-down
-xcl VDDV pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ sized for 7 pF in 5 ns at ss_cold; the routed controller triples the rail capacitance
+* The clamp's gate rises slowly, so both headers are off before it conducts, and falls one stage
+* ahead of the weak header's turn-on at wake.
+xpcg clamp_g pd_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u   $ slow turn-on
+xncg clamp_g pd_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcl VDDV clamp_g VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ sized for 7 pF in 5 ns at ss_cold; the routed controller triples the rail capacitance
 
 * output isolation
 xpo0a ready_n ready_c VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ isolation nand2, then the pin driver
