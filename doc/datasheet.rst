@@ -101,6 +101,19 @@ Reset
 rst empties the queue and the word pipelines, forces every match line to precharge and keeps the
 stored words. A search in flight when rst rises gets no answer. Release rst at a clock edge.
 
+A write that has been accepted is either completed or dropped by rst, never left half done. The
+macro commits the write at the falling edge of clk after which ready returns to 1, and the word is
+written in the clock-high phase that follows the next rising edge. If rst rises before that rising
+edge, the write is dropped and the word keeps its old contents. If rst rises at that rising edge or
+later, the write is completed, because the macro closes an open word line only while clk is low.
+So if a write must survive a reset, raise rst no earlier than the first rising edge after ready
+returns to 1. While sleep is 1, ready stays 0 and does not show the commit edge, so write the word
+again if you reset the macro during a drain.
+
+Note that the controller in this release closes the word line as soon as rst rises, so rst raised
+0.1 to 0.8 ns after that rising edge leaves the word unknown (``bash tests/ctrl_tb/run.sh`` at
+commit 9a5544f, the RTL with the model's core and a 1 ns write time; 1.2 ns and later completes).
+
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -470,22 +483,29 @@ Curves
 The real-number model
 ---------------------
 
-The model (model/cam_model.sv) is the pipeline of the macro with its four times as real
-parameters of the corner: the transition T, the first-segment evaluate time T1st, the second
-segment's time T2nd and the precharge time Tprec. T1st follows from the discharge of the match line,
+The model (model/cam_model.sv) is the word core of the macro with its times as real parameters of
+the corner: the transition T, the first-segment evaluate time T1st, the second segment's time T2nd
+and the precharge time Tprec. T1st follows from the discharge of the match line,
 
    T1st = t_compare + C_ML1 (V_pre - 0.1 VDD) / I_chain,
 
-where I_chain is the mean discharge current of a matching chain over that swing (less the keeper's),
-C_ML1 the capacitance of ML1 and the chain nodes above the ground-end bit, and t_compare the delay
-from a search line to its compare node. Each comes from a short simulation of the extracted row at
-the corner (model/decks). T2nd (mlr1's capturing edge to the match at its flip-flop, plus the
-flip-flop's 0.20 ns setup) and Tprec (the edge that starts the precharge to ML1 and the three local
-lines at 0.9 VDD) come from the row logic deck on the same row. m follows from Eq. 2 of the paper
-with T as the unit, m = ceil(T2nd / T) + ceil(Tprec / T), and the model's controller and words run
-with that m. The non-overlapped search that the speed-up compares with runs one search at a time in
-a cycle of the search-line settling, T1st, the setup, the second segment's delay (en, the local
-senses, the and3 and the setup) and Tprec.
+where V_pre is the level of ML1 at the first clock edge after its precharge reaches 0.9 VDD,
+I_chain the mean discharge current of a matching chain over that swing (less the keeper's), C_ML1
+the capacitance of ML1 and the chain nodes above the ground-end bit, and t_compare the delay from a
+search line to its compare node. Each comes from a short simulation of the extracted row at the
+corner (model/decks). T2nd (mlr1's capturing edge to the match at its flip-flop, plus the
+flip-flop's setup from the DETFF setup deck) and Tprec (the edge that starts the precharge to ML1
+and the three local lines at 0.9 VDD) come from the row logic deck on the same row. m follows from
+Eq. 2 of the paper with T as the unit, m = ceil(T2nd / T) + ceil(Tprec / T).
+
+The controller's own RTL drives the core, with a request at every edge that it accepts. It keeps
+m = 3 whatever the corner, so a corner whose m exceeds 3 does not run slower: the core counts every
+word searched before its precharge ends, every first segment that ends after its setup and every
+second segment that ends after its answer edge as a violation, and answers x for the words
+concerned. The non-overlapped search that the speed-up compares with is the same array on the same
+clock, with every key waiting until the word pipeline is empty, 1 + m transitions a key. A
+self-timed search in series (search line, T1st, T2nd with its one setup, Tprec) is printed beside it
+for information only, because the array cannot run that way.
 
 .. model begin
 

@@ -12,10 +12,12 @@ export SDC_FILE = $(CAM_FLOW_DIR)/constraint.sdc
 export CAM_CTRL_SDC = $(SDC_FILE)
 
 # The stock reader stops at the function returning a packed struct, so slang reads the RTL.
+# CAM_KIT_CELLS puts the kit's clock-gate, latch and gate cells in place of the models.
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D CAM_KIT_CELLS
 
-# Opposite-edge paths get half of the 5 ns period, so ABC aims at that.
-export ABC_CLOCK_PERIOD_IN_PS = 2500
+# Opposite-edge paths get the short phase of the 5 ns period at 45 or 55 % duty, so ABC aims at that.
+export ABC_CLOCK_PERIOD_IN_PS = 2250
 
 # Corners for repair
 export CORNERS = slow fast
@@ -30,9 +32,14 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(CAM_FLOW_DIR)/make_tracks.tcl
 
 # Clock tree
-# Liberty's fanout limit of 8 binds the tree too, so leaves take 8 sinks at most.
+# Liberty's fanout limit of 8 binds the tree too, so leaves take 8 sinks at most. The tree builder
+# stops at the inverter in front of each falling-edge clock gate, so every gated clock is named.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+CAM_CLOCK_NETS = clk clock_rise clock_fall clock_capture clock_write clock_line clock_word \
+    slot_0.gate.gated slot_1.gate.gated slot_2.gate.gated slot_3.gate.gated
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {$(CAM_CLOCK_NETS)}
 
 # Repair against the built tree in the hook, where the port delays are measured from it
 export SKIP_CTS_REPAIR_TIMING = 1

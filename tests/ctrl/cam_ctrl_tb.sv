@@ -155,6 +155,9 @@ module cam_ctrl_tb;
                 slow_after[issued_count] = 1'b0;
                 issued_count++;
                 launched = 1'b1;
+            end else if (launched && key[3:0] == accepted_key[issued_count - 1][3:0]) begin
+                // the head launched at this edge counts this key among its next three
+                slow_after[issued_count - 1] = 1'b1;
             end
             if (accepted_count - issued_count > 4)
                 fail("model queue holds more than four keys");
@@ -257,7 +260,8 @@ module cam_ctrl_tb;
         end
         if (wle != wle_expected)
             fail($sformatf("wle %h, %h expected", wle, wle_expected));
-        if (wen != wen_expected || wd != wd_expected)
+        // wd is read only while wen drives the bit lines
+        if (wen != wen_expected || wen_expected && wd != wd_expected)
             fail($sformatf("wen/wd %b/%h, %b/%h expected", wen, wd, wen_expected, wd_expected));
 
         // check from the pins alone that no search is near an open word line
@@ -269,7 +273,8 @@ module cam_ctrl_tb;
 
         if (ready !== model_ready)
             fail($sformatf("ready %b, %b expected", ready, model_ready));
-        if (idle !== model_idle)
+        // idle leaves from the falling-edge bank and is read only while the clock is low
+        if (!clk && idle !== model_idle)
             fail($sformatf("idle %b, %b expected", idle, model_idle));
     endtask
 
@@ -603,8 +608,12 @@ module cam_ctrl_tb;
             fail("ready or idle changed while asleep");
         sleep = 1'b0;
         next_drive();
-        if (!ready || idle)
+        if (!ready)
             fail("ready did not return after sleep fell");
+        if (clk)
+            next_drive();
+        if (idle)
+            fail("idle still high at the falling edge after sleep fell");
         first = accepted_count;
         send(16'h4444);
         drain();
