@@ -25,23 +25,32 @@ xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init 
 
 * gated rail, the core as measured by the vddv_load bench and the routed controller
 * The 1.7 kOhm stands for the core's average search current and is left on during wake-up to be
-* on the safe side. The controller's switched capacitance is charged once a cycle by clkg, half at
-* rising edges through kit buffers and half at falling edges through kit inverters, beside its
-* cells' rail capacitance and its leakage. The controller's figures match tools/gen_fixture.py.
-.param cctl=9p cswitch=10p rctl=6Meg
+* on the safe side. The controller's switched capacitance is charged once a cycle, half at rising
+* edges through kit buffers and half at falling edges through kit inverters, beside its cells'
+* rail capacitance and its leakage. The controller's figures match tools/gen_fixture.py.
+.param cctl=13.8p cswitch=14.7p cidle=1p rctl=4.152Meg
 cvddv vddv 0 2.1p
 rvddv vddv 0 1.7k
 cctl vddv 0 {cctl}
 rctlleak vddv 0 {rctl}
 xctlroot ctl_clock clkg vddv 0 sg13g2_buf_1
-xctlsw0 ctl_switch0 ctl_clock vddv 0 sg13g2_buf_16
-xctlsw1 ctl_switch1 ctl_clock vddv 0 sg13g2_buf_16
-xctlsw2 ctl_switch2 ctl_clock vddv 0 sg13g2_inv_16
-xctlsw3 ctl_switch3 ctl_clock vddv 0 sg13g2_inv_16
-cctlsw0 ctl_switch0 0 {cswitch/4}
-cctlsw1 ctl_switch1 0 {cswitch/4}
-cctlsw2 ctl_switch2 0 {cswitch/4}
-cctlsw3 ctl_switch3 0 {cswitch/4}
+
+* controller clock tree and clock gates, switched by clkg whatever init is
+xctlidle0 ctl_idle0 ctl_clock vddv 0 sg13g2_buf_4
+xctlidle1 ctl_idle1 ctl_clock vddv 0 sg13g2_inv_4
+cctlidle0 ctl_idle0 0 {cidle/2}
+cctlidle1 ctl_idle1 0 {cidle/2}
+
+* controller registers, clocked only once init is low, as in the fixture
+xctlgate ctl_busy_clock init ctl_clock vddv 0 sg13g2_nor2b_2
+xctlsw0 ctl_switch0 ctl_busy_clock vddv 0 sg13g2_buf_16
+xctlsw1 ctl_switch1 ctl_busy_clock vddv 0 sg13g2_buf_16
+xctlsw2 ctl_switch2 ctl_busy_clock vddv 0 sg13g2_inv_16
+xctlsw3 ctl_switch3 ctl_busy_clock vddv 0 sg13g2_inv_16
+cctlsw0 ctl_switch0 0 {(cswitch-cidle)/4}
+cctlsw1 ctl_switch1 0 {(cswitch-cidle)/4}
+cctlsw2 ctl_switch2 0 {(cswitch-cidle)/4}
+cctlsw3 ctl_switch3 0 {(cswitch-cidle)/4}
 
 * next stages, core clock net, flip-flop clears, isolation fan-out and output pins
 cclkg clkg 0 60f
