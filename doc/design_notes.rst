@@ -334,8 +334,8 @@ while the macro searches at full rate.
      - 1.5 / 1
      - Ramps the strong header's gate slowly, so that its turn-on and the clock edges of the wake add less than 1 mA to the weak header's peak at ff_hot. The long channel narrows the spread of the ramp between corners.
    * - xhs
-     - 400 / 0.15, 100 fingers
-     - Sets the drop while searching. For the same width, its on-resistance at ss_cold times its off-current at ff_hot is 5,200 ohm nA against 9,000 at 0.13 um, which keeps the sleep current where it was.
+     - 460 / 0.15, 115 fingers
+     - Sets the drop while searching (38.9 mV at ss_cold in the whole-macro search deck). For the same width, its on-resistance at ss_cold times its off-current at ff_hot is 5,200 ohm nA against 9,000 at 0.13 um, which keeps the sleep current low.
    * - xnd2
      - 6
      - Turns the weak header on. Its gate is four times that of the 64 um header, and at ss_cold every 0.1 ns of the rail's rise counts.
@@ -351,30 +351,32 @@ the corners, run by hand on the kit's models with the corner lines that signoff 
 
 Gated rail (``benches/unit/vddv_load.sp``): the core presents 2.1 pF on VDDV (small-signal, mean of
 five rail levels). The controller adds its cells' rail capacitance, its leakage and a switched
-capacitance charged at every clkg edge. Until the lean controller has its own routed figures, the
-fixtures and the pwr_ctrl deck carry provisional ones:
+capacitance charged at every clkg edge, from its routed run (Input controller, Flow):
 
 ========================================= ==========
-controller load on VDDV                   provisional
+controller load on VDDV                   routed
 ========================================= ==========
-cells' rail capacitance                   9 pF
-switched capacitance a cycle, full rate   10 pF
-leakage                                   0.2 uA
+cells' rail capacitance                   12.4 pF
+switched capacitance a cycle, full rate   12.5 pF
+switched capacitance a cycle, idle        0.65 pF
+leakage                                   0.249 uA
 ========================================= ==========
 
-The three figures are set once in ``CONTROLLER`` in ``tools/gen_fixture.py`` and once in the
-``.param`` line of ``benches/unit/pwr_ctrl.sp``, where ``rctl`` is 1.2 V over the leakage.
+The figures are set once in ``CONTROLLER`` in ``tools/gen_fixture.py`` and once in the ``.param``
+line of ``benches/unit/pwr_ctrl.sp``, where ``rctl`` is 1.2 V over the leakage. The idle part of the
+switched capacitance (clock tree and clock gates) is clocked by clkg whatever init is; the rest is
+clocked only once init is low, because init holds the controller's registers and its clock gates
+stay closed through a wake. After a change of the controller, change the values in both places,
+run ``python3 tools/gen_fixture.py build/macro.inc build/asleep.inc``, copy both files to
+``benches/`` and check them with ``make check-generated``, then rerun the pwr_ctrl deck at every
+corner and the whole-macro runs listed below.
 
-To take the final figures, change the three values in ``CONTROLLER`` and the matching ``.param``
-line of the pwr_ctrl deck, then run ``python3 tools/gen_fixture.py build/macro.inc build/asleep.inc``,
-copy both files to ``benches/`` and check them with ``make check-generated``. Then rerun the
-pwr_ctrl deck at every corner and the whole-macro runs listed below.
-
-The pwr_ctrl deck (``signoff sim`` of pwr_ctrl at each corner on this branch, schematic) loads VDDV
-with the core's 2.1 pF, 1.7 kOhm for its average search current (left on through the wakes) and the
-provisional controller load. It wakes the block four times, with sleep falling just after a rising
-edge (a), just after a falling edge (b), just before a rising edge (c) and just before a falling
-edge (d). The in-rush is the peak supply current from each fall of sleep to the release of init.
+The pwr_ctrl deck (``signoff sim`` of pwr_ctrl at each corner by hand, schematic, 93 s of
+wall time for the five corners) loads VDDV with the core's 2.1 pF, 1.7 kOhm for its average search
+current (left on through the wakes) and the routed controller's load. It wakes the block four
+times, with sleep falling just after a rising edge (a), just after a falling edge (b), just before a
+rising edge (c) and just before a falling edge (d). The in-rush is the peak supply current from
+each fall of sleep to the release of init.
 
 .. list-table::
    :header-rows: 1
@@ -386,17 +388,17 @@ edge (d). The in-rush is the peak supply current from each fall of sleep to the 
      - sf_cold
      - fs_hot
    * - in-rush, highest of the four wakes (mA)
-     - 7.01
-     - 5.07
-     - 9.45
-     - 6.30
-     - 7.85
+     - 7.04
+     - 5.09
+     - 9.33
+     - 6.32
+     - 7.86
    * - sleep fall to VDDV at 0.95 VDD, slowest wake (ns)
-     - 4.55
-     - 5.17
-     - 4.10
      - 4.61
-     - 4.50
+     - 5.50
+     - 4.62
+     - 4.68
+     - 4.60
    * - earliest release of init (ns)
      - 3.38
      - 5.29
@@ -404,17 +406,17 @@ edge (d). The in-rush is the peak supply current from each fall of sleep to the 
      - 3.52
      - 3.31
    * - VDDV at that release (VDD)
-     - 0.814
-     - 0.963
-     - 0.886
-     - 0.836
-     - 0.804
+     - 0.765
+     - 0.942
+     - 0.795
+     - 0.793
+     - 0.752
    * - VDDV drop awake, average and lowest (mV)
-     - 17.3, 38.5
-     - 17.8, 28.6
-     - 15.6, 47.8
-     - 14.7, 31.8
-     - 19.5, 44.5
+     - 18.0, 34.7
+     - 17.8, 25.8
+     - 16.3, 43.1
+     - 15.4, 28.6
+     - 20.4, 40.4
    * - header leakage at full drain voltage (uA)
      - 0.009
      - 0.000
@@ -422,30 +424,39 @@ edge (d). The in-rush is the peak supply current from each fall of sleep to the 
      - 0.001
      - 0.060
 
-The in-rush is at most 9.45 mA, at ff_hot. There it is the weak header's current plus the strong
-header's turn-on and the clock edges that fall inside the wake. The rail then takes 4.1 to 5.2 ns
-to reach 0.95 VDD, so init is now released before the rail is at 0.95 VDD when sleep falls just
-before a clock edge that the wake counter counts (wake c at every corner but ss_cold, 0.80 to
-0.89 VDD at the release). No clock edge reaches the core or the controller between that release and
-the next edge E3, where the first key is accepted. E3 comes one period after the first counted
-edge, and so at least 5 ns plus the time that pd takes to clear (0.34 ns at ss_cold) after sleep
-falls. The rail is at 0.95 VDD 0.17 ns ahead of it at ss_cold and 0.66 ns or more ahead at the
-other corners. At ss_cold wake c falls inside the time that pd takes to clear, so its first edge is not
-counted there, and the earliest release in the deck is wake b's. Note that the 0.17 ns margin is
-read against an ideal controller in the co-simulation. Once the controller's cells sit on VDDV, its
-key path into the launch register at E3 must be checked with the rail as it is then.
+The in-rush is at most 9.33 mA, at ff_hot. There it is the weak header's current plus the strong
+header's turn-on and the clock edges that fall inside the wake. The rail then takes 4.1 to 5.5 ns
+to reach 0.95 VDD, so init is released before the rail is at 0.95 VDD when sleep falls just
+before a clock edge that the wake counter counts (wake c at every corner but ss_cold, and wake d
+at ff_hot; 0.75 to 0.82 VDD at the release). No clock edge reaches the core or the controller
+between that release and the next edge E3, where the first key is accepted. E3 comes one period
+after the first counted edge, and so at least 5 ns plus the time that pd takes to clear (0.34 ns
+at ss_cold) after sleep falls. At tt, ff_hot, sf_cold and fs_hot the rail is at 0.95 VDD 0.55 ns
+or more ahead of E3. At ss_cold it gets there up to 0.16 ns after E3, so the first key is taken
+with the rail at about 0.94 VDD; the whole-macro wake deck at ss_cold answers 16 of 16 with its
+first answer 3.745 cycles after sleep falls (below). At ss_cold wake c falls inside the time that
+pd takes to clear, so its first edge is not counted there, and the earliest release in the deck is
+wake b's. The controller in the co-simulation is ideal, and its load on VDDV is the fixture's.
 
-Whole-macro runs (``signoff sim`` on this branch, schematic periphery, extracted array, the
-provisional controller load):
+Whole-macro runs (``signoff sim`` by hand, schematic periphery, extracted array, the
+routed controller's load):
 
 ========================= =========================================================== ==========
 run                       figures                                                     analysis
 ========================= =========================================================== ==========
-wake, ff_hot              WAKEFF
-wake, ss_cold             WAKESS
-search, ss_cold           SEARCHSS
-sleep, ff_hot             SLEEPFF
+wake, ff_hot              16 of 16 answered, first answer 3.615 cycles after sleep      1403 s
+                          falls, in-rush 9.11 mA, VDDV at the releases of init 0.983
+                          to 0.990 VDD
+wake, ss_cold             16 of 16 answered, first answer 3.745 cycles, in-rush         1257 s
+                          5.03 mA, VDDV at the releases of init 0.983 to 0.989 VDD
+search, ss_cold           16 of 16 at 400 and at 500 Msearch/s, VDDV's lowest 38.9 mV   1189 s
+                          below VDD (38.0 mV with the 4 ns clock)
+sleep, ff_hot             1.585 uA asleep, settled to 0.12 %                            589 s
 ========================= =========================================================== ==========
+
+The analysis column is each run's wall time on one thread (``time signoff sim``), four runs
+sharing the cores. The sleep current was 1.479 uA with the header of 64 um and 160 um at 0.13 um
+before.
 
 The project rows wake_inrush (``wake.inrush_ma``, at most 10 mA at ff_hot) and vddv_drop
 (``search.vddv_drop_mv``, at most 40 mV at ss_cold) hold these two limits. The wake deck reads the
@@ -459,9 +470,10 @@ init is released at the third edge like the first release. The shortest wake is 
 pwr_ctrl deck alone.
 
 The edge currents of the controller's load set a floor under the in-rush figure. Once the strong
-header is on, each clkg edge draws 9 to 10 mA from the supply at ff_hot in these fixtures, whatever
-the header's size, and one or two such edges fall inside every wake. At ff_hot the drop awake is
-larger than at ss_cold (47.8 mV in the pwr_ctrl deck), but the rail is then at 1.27 V or more.
+header is on, each clkg edge draws the controller's switched charge from the supply within a few
+hundred picoseconds, whatever the header's size, and one or two such edges fall inside every wake.
+At ff_hot the drop awake is larger than at ss_cold (48.3 mV in the pwr_ctrl deck), but the rail is
+then at 1.27 V or more.
 
 Drawn core
 ----------
@@ -764,8 +776,8 @@ ngspice with the flip-flops cleared: 0.404 uA of leakage (the flow's 0.49 uW) an
 the rails at 100 MHz, cells only. These three figures replace the estimate of 5 pF and 3 kOhm in
 every whole-macro fixture and in the pwr_ctrl deck: a resistor for the leakage, a capacitor for the
 cells, and the switched capacitance charged once a cycle by clkg through four kit buffers, so that
-the load follows the gated clock and stops in power-down. The lean controller replaces them with provisional
-figures until its own routed run (see Power controller above).
+the load follows the gated clock and stops in power-down. The lean controller's routed figures
+have replaced them (Power controller above).
 
 Controller testbench
 ~~~~~~~~~~~~~~~~~~~~
@@ -1418,6 +1430,16 @@ Gated rail 55 mV low while searching at ss_cold
    strong header is now 400 um at 0.15 um, and the same deck gives 36.7 mV. A 0.15 um channel was
    chosen over 0.13 um because it halves the off-current for the same on-resistance, so the sleep
    current did not rise with the width.
+
+Gated rail 43 mV low at ss_cold with the routed lean controller
+   With the lean controller's routed load (12.4 pF of cells, 12.5 pF switched a cycle) in place of
+   the provisional one, the whole-macro search deck at ss_cold read its lowest VDDV 42.8 mV below
+   VDD, 1.27 ns after the rising edge at 80 ns, with the strong header at 400 um. The strong
+   header is now 460 um (115 fingers of 4 um at 0.15 um), and the same deck gives 38.9 mV. The
+   wider gate ramps 0.2 ns slower, so at ss_cold the rail reaches 0.95 VDD at 5.50 ns after sleep
+   falls in the pwr_ctrl deck, against 5.27 ns, with 0.942 VDD at the earliest release of init; the
+   whole-macro wake deck answers 16 of 16 there, and the sleep current at ff_hot went from 1.479 uA
+   to 1.585 uA.
 
 Crowbar current at power-down
    With the larger header gates the clamp, gated by pd like the weak header, conducted while the

@@ -140,7 +140,7 @@ xns2 strong_n pd VSS VSS sg13_lv_nmos w=0.45u l=0.13u   $ turns the wider xps3 o
 xps3 sgate strong_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns the strong header off promptly
 xpsoff sgate pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns it off one stage ahead of the clamp at power-down
 xns3 sgate strong_n VSS VSS sg13_lv_nmos w=1.5u l=1u   $ slow turn-on; long, so the ramp varies less between corners
-xhs VDDV sgate VDD VDD sg13_lv_pmos w=400u l=0.15u ng=100  $ drop under 40 mV at ss_cold; 0.15 um halves the leakage of 0.13 um at equal on-resistance
+xhs VDDV sgate VDD VDD sg13_lv_pmos w=460u l=0.15u ng=115  $ drop under 40 mV at ss_cold; 0.15 um halves the leakage of 0.13 um at equal on-resistance
 
 * clamp of the gated rail in power-down
 * The clamp's gate rises slowly, so both headers are off before it conducts, and falls one stage

@@ -7,7 +7,7 @@ from pathlib import Path
 
 # Controller load on VDDV from its routed run at the typical library: cells' rail capacitance,
 # switched capacitance a cycle at full rate and with the clock running and no request, leakage
-CONTROLLER = {"rail_pf": 13.8, "switched_pf": 14.7, "idle_pf": 1.0, "leakage_ua": 0.289}
+CONTROLLER = {"rail_pf": 12.4, "switched_pf": 12.5, "idle_pf": 0.65, "leakage_ua": 0.249}
 
 
 def down(stem, high):

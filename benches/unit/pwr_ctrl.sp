@@ -28,7 +28,7 @@ xdut clk sleep rst idle rdy rdy rdy rdy 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkg init 
 * on the safe side. The controller's switched capacitance is charged once a cycle, half at rising
 * edges through kit buffers and half at falling edges through kit inverters, beside its cells'
 * rail capacitance and its leakage. The controller's figures match tools/gen_fixture.py.
-.param cctl=13.8p cswitch=14.7p cidle=1p rctl=4.152Meg
+.param cctl=12.4p cswitch=12.5p cidle=0.65p rctl=4.819Meg
 cvddv vddv 0 2.1p
 rvddv vddv 0 1.7k
 cctl vddv 0 {cctl}
