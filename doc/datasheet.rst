@@ -6,8 +6,8 @@ tag lookup of a microcontroller, built as a hard macro on IHP SG13G2 with sg13_l
 from one supply of 1.08 to 1.32 V between -40 and 85 C. You present a key and get back, a fixed
 number of clock edges later, the match vector of the words equal to it. The macro uses both edges of
 a 200 MHz clock and accepts a key at every edge, 400 Msearch/s, as long as no key's low nibble
-returns in the three keys that follow it (the fast-mode rule under Searching). It keeps its stored words through a power-down mode with
-about 1.5 uA of supply current at the fast corner and 85 C.
+returns in the three keys that follow it (the fast-mode rule under Searching). It keeps its stored
+words through a power-down mode with about 1.6 uA of supply current at the fast corner and 85 C.
 
 The array searches with the synchronous overlapped scheme of Onizawa et al. ("High-throughput CAM
 based on a synchronous overlapped search scheme", Sections 2 and 3). Each word is split into a
@@ -128,7 +128,10 @@ withdrawn before power-down is entered resumes without a reset.
 
 When sleep falls, at any phase of clk, the header turns on and the macro releases its internal reset
 at the second clock edge. ready rises with that release. The first search is accepted at the next
-edge and answered within 4 clock cycles of the fall of sleep.
+edge and answered within 4 clock cycles of the fall of sleep. The header turns on in two steps, a
+weak stage at once and a strong one once the gated rail is up, which holds the supply current at
+wake to 10 mA at ff_hot (project row wake_inrush) and the gated rail within 40 mV of VDD at ss_cold
+while searching at full rate (project row vddv_drop); the figures are in the results table.
 
 Stopping the clock
 ~~~~~~~~~~~~~~~~~~

@@ -3,12 +3,13 @@
 lamsearch-cam is a 16-word by 16-bit content-addressable memory hard macro on IHP SG13G2 for a
 microcontroller's memory-protection and tag lookup. It searches with the synchronous overlapped
 scheme of Onizawa et al.: each word is split into a 4-bit first segment (key bits 3:0) on a NAND
-match line of 9T cells and a 12-bit second segment of three local NAND chains and a global match.
-A new key enters the array at every edge of a 200 MHz clock, which gives 400 Msearch/s. When the
+match line of 9T cells and a 12-bit second segment of three local NAND chains and a global match. A
+new key enters the array at every edge of a 200 MHz clock, which gives 400 Msearch/s. When the
 controller launches a key, it looks at the three keys that follow it, counting one accepted at the
 same edge: if none of them has the launched key's low nibble, the next key follows one transition
-later (fast mode), otherwise four transitions later (slow mode). The macro uses sg13_lv devices only, on one supply of 1.08 to 1.32 V, from -40 to 85 C, and
-has a power-down mode that keeps the stored words.
+later (fast mode), otherwise four transitions later (slow mode). The macro uses sg13_lv devices
+only, on one supply of 1.08 to 1.32 V, from -40 to 85 C, and has a power-down mode that keeps the
+stored words.
 
 ![Block diagram](doc/block_diagram.png)
 
