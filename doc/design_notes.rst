@@ -1719,3 +1719,21 @@ The model bench through the controller takes 2 min 46 s to 3 min 18 s of CPU a c
 tt the t1st deck takes 49 s of analysis, the row logic deck 63 s, the DETFF setup deck 12 s,
 ml1_cap and compare 21 s, and Icarus 19 s to compile and run both traces. fault_prech_weak reruns it at the
 five corners, about 15 minutes of CPU in the faults check.
+
+The benches that changed with the lean controller, from the clean-clone CI run of commit d53de84
+(78 minutes in all on 8 cores), wall time of each run on one thread unless named:
+
+========================================= =====================================================
+bench                                     time
+========================================= =====================================================
+model (through the lean controller)       210 to 245 s a corner, all its decks and Icarus
+ctrl_tb                                   12 s
+lockstep (1,200,000 edges)                453 s
+ctrl_flow (flow/run.sh)                   260 s on 2 cores, synthesis to power
+search (VDDV drop measure added)          1148 to 1303 s of analysis a corner, 1037 s at 4 ns
+wake (in-rush and VDDV measures added)    1161 to 1288 s of analysis a corner
+pwr_ctrl (routed controller load)         93 s for the five corners on 5 cores, by hand
+faults check                              589 s
+========================================= =====================================================
+
+The whole-macro runs still set the wall time; lockstep and ctrl_flow run beside them.

@@ -87,7 +87,8 @@ finding marked *not covered yet* has its fix in the design but no run that exerc
        took 55 minutes on 8 cores (24,289 s of analysis in all), inside the 100-minute bound but
        over the 30-minute aim, and about 3.5 hours on 2 cores; the clean-clone CI run of commit
        83c199a, with the model, the controller's bench and flow and four faults, took 87 minutes on
-       8 cores shared with two longer runs: *still open*
+       8 cores shared with two longer runs, and that of commit d53de84, with the lean controller
+       and the lockstep bench, 78 minutes on 8 idle cores: *still open*
    * - DR11
      - DETFFs built like kit cells (about 67 fJ a cycle) put the 64 word DETFFs alone at 0.9 mW.
      - breaks power
@@ -352,8 +353,8 @@ cases below.
      - supply droop at wake; sleep margin halved
      - fixtures from the lean controller's routed figures, header sized again (design notes, Power
        controller)
-     - wake_inrush (ff_hot, 10 mA) and vddv_drop (ss_cold, 40 mV) on the wake and search benches;
-       sleep_current
+     - wake_inrush (ff_hot, 10 mA; 9.11 mA) and vddv_drop (ss_cold, 40 mV; 38.9 mV) on the wake
+       and search benches; sleep_current (1.585 uA), all in the CI run of commit d53de84
    * - RC9
      - fault_ml_detour routes ML1 60 um along the row and back on Metal4, which no designer draws
        by mistake.
