@@ -418,11 +418,11 @@ each fall of sleep to the release of init.
      - 15.4, 28.6
      - 20.4, 40.4
    * - header leakage at full drain voltage (uA)
-     - 0.009
+     - 0.011
      - 0.000
-     - 0.740
+     - 0.846
      - 0.001
-     - 0.060
+     - 0.068
 
 The in-rush is at most 9.33 mA, at ff_hot. There it is the weak header's current plus the strong
 header's turn-on and the clock edges that fall inside the wake. The rail then takes 4.1 to 5.5 ns
@@ -1566,7 +1566,9 @@ Gated rail 43 mV low at ss_cold with the routed lean controller
    wider gate ramps 0.2 ns slower, so at ss_cold the rail reaches 0.95 VDD at 5.50 ns after sleep
    falls in the pwr_ctrl deck, against 5.27 ns, with 0.942 VDD at the earliest release of init; the
    whole-macro wake deck answers 16 of 16 there, and the sleep current at ff_hot went from 1.479 uA
-   to 1.585 uA.
+   to 1.585 uA. The pwr_ctrl deck's replica of the headers, which gives their leakage at
+   full drain voltage, kept the 400 um strong header at first (0.740 uA at ff_hot); with 460 um it
+   gives 0.846 uA.
 
 Crowbar current at power-down
    With the larger header gates the clamp, gated by pd like the weak header, conducted while the

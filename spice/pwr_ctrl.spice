@@ -133,9 +133,9 @@ xnr5 init init_b VSS VSS sg13_lv_nmos w=4u l=0.13u
 xhw VDDV pd VDD VDD sg13_lv_pmos w=92u l=0.35u ng=23     $ 8.8 mA at ff_hot, 4.9 mA at ss_cold, VDDV at 0 V
 xpv1 vlow VDDV VDD VDD sg13_lv_pmos w=0.6u l=0.13u    $ VDDV level sense
 xnv1 vlow pd_n VSS VSS sg13_lv_nmos w=0.3u l=1u    $ weak, so the PMOS sets the trip; off in power-down
-xps1 ps pd VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xps2 strong_n vlow ps VDD sg13_lv_pmos w=0.3u l=0.13u
-xns1 strong_n vlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xps1 ps pd VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ minimum stack pull-up: strong_n only has to rise before xns3's slow ramp matters
+xps2 strong_n vlow ps VDD sg13_lv_pmos w=0.3u l=0.13u   $ same as xps1, in series with it
+xns1 strong_n vlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum: drives only the gates of xps3 and xns3
 xns2 strong_n pd VSS VSS sg13_lv_nmos w=0.45u l=0.13u   $ turns the wider xps3 on promptly at power-down
 xps3 sgate strong_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns the strong header off promptly
 xpsoff sgate pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u  $ turns it off one stage ahead of the clamp at power-down
@@ -146,7 +146,7 @@ xhs VDDV sgate VDD VDD sg13_lv_pmos w=460u l=0.15u ng=115  $ drop under 40 mV at
 * The clamp's gate rises slowly, so both headers are off before it conducts, and falls one stage
 * ahead of the weak header's turn-on at wake.
 xpcg clamp_g pd_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u   $ slow turn-on
-xncg clamp_g pd_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+xncg clamp_g pd_n VSS VSS sg13_lv_nmos w=1u l=0.13u   $ fast turn-off of the clamp's 16 um gate at wake
 xcl VDDV clamp_g VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ sized for 7 pF in 5 ns at ss_cold; the routed controller triples the rail capacitance
 
 * output isolation

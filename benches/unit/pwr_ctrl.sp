@@ -77,9 +77,10 @@ cm14 m14 0 5f
 cm15 m15 0 5f
 
 * replica of both header devices at full drain voltage, for their share of the sleep current
+* The sizes are those of xhw and xhs in spice/pwr_ctrl.spice and change with them.
 vrep vrepd 0 {vdd}
 xrepw 0 vrepd vrepd vrepd sg13_lv_pmos w=92u l=0.35u ng=23
-xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=400u l=0.15u ng=100
+xreps 0 vrepd vrepd vrepd sg13_lv_pmos w=460u l=0.15u ng=115
 
 * supply current while a wake is under way, from the fall of sleep to the release of init
 bwake wake_supply 0 v=-i(vdut)*u(v(init)-{vdd/2})*u({vdd/2}-v(sleep))
