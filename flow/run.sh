@@ -75,6 +75,8 @@ for library in slow fast; do
         eval "${library}_$duty=\$(least $setup $hold)"
     done
 done
+tree_slow=$(figure clock_tree_ns "$sta/slow_45.log")
+tree_fast=$(figure clock_tree_ns "$sta/fast_45.log")
 full=$(figure dynamic_w "$sta/typ_full.log")
 idle=$(figure dynamic_w "$sta/typ_idle.log")
 leakage=$(figure leakage_w "$sta/typ_full.log")
@@ -92,6 +94,8 @@ echo "slack_fast_45_ns = $fast_45"
 echo "slack_fast_55_ns = $fast_55"
 echo "slack_slow_ns = $(least $slow_45 $slow_55)"
 echo "slack_fast_ns = $(least $fast_45 $fast_55)"
+echo "clock_tree_slow_ns = $tree_slow"
+echo "clock_tree_fast_ns = $tree_fast"
 awk -v p="$full" 'BEGIN { printf "power_full_mw = %.4f\n", p * 1e3 }'
 awk -v p="$idle" 'BEGIN { printf "power_idle_mw = %.4f\n", p * 1e3 }'
 awk -v p="$leakage" 'BEGIN { printf "leakage_uw = %.4f\n", p * 1e6 }'

@@ -20,6 +20,9 @@ if {[info exists ::env(CAM_TIMING)]} {
   report_check_types -max_slew -max_capacitance -max_fanout -violators
   puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
   puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+  # The port budgets are referred to the registers' mean clock arrival, so at the macro's pins they
+  # lag clk by this tree latency plus the power controller's clock gate, which drives the clk port.
+  puts "clock_tree_ns = [format %.4f [mean_clock_arrival [get_name [lindex [all_clocks] 0]]]]"
 }
 
 # Count the flip-flops, leaving out latches and clock gates

@@ -70,6 +70,8 @@ FLOW_FIGURES = [
     ("slack_slow_55_ns", "worst setup or hold slack, slow library, 55 % duty (ns)"),
     ("slack_fast_45_ns", "worst setup or hold slack, fast library (1.32 V, -40 C), 45 % duty (ns)"),
     ("slack_fast_55_ns", "worst setup or hold slack, fast library, 55 % duty (ns)"),
+    ("clock_tree_slow_ns", "clock tree latency, mean over the registers, slow library (ns)"),
+    ("clock_tree_fast_ns", "clock tree latency, mean over the registers, fast library (ns)"),
     ("violations", "routing and antenna violations"),
 ]
 

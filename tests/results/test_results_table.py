@@ -11,7 +11,8 @@ MODEL = ["i_chain_ua", "c_ml1_ff", "t_compare_ns", "t1st_ns", "t1st_transient_ns
          "tprec_ns", "m", "throughput_random_msps", "throughput_repeat_msps", "eq1_msps", "eq1_err_pct",
          "conventional_msps", "speedup", "serial_msps", "violations", "answer_errors"]
 FLOW = ["flip_flops", "area_um2", "power_full_mw", "power_idle_mw", "leakage_uw", "switched_pf", "switched_idle_pf",
-        "slack_slow_45_ns", "slack_slow_55_ns", "slack_fast_45_ns", "slack_fast_55_ns", "violations"]
+        "slack_slow_45_ns", "slack_slow_55_ns", "slack_fast_45_ns", "slack_fast_55_ns", "clock_tree_slow_ns",
+        "clock_tree_fast_ns", "violations"]
 failures = 0
 
 
