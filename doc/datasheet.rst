@@ -51,8 +51,13 @@ parameter                                        value                condition
 ================================================ ==================== ==========================
 clock period                                     5 ns                 both edges used
 clock duty                                       45 to 55 %
-input valid after the edge that launches it      0.5 ns at most       every input, both edges
-input hold after a clock edge                    0 ns
+lag L of the controller's clock behind clk       0.55 to 1.22 ns      clock gate and clock tree,
+                                                                      see below
+input valid after the edge that launches it      L + 0.5 ns at most   every input, both edges
+input hold after a clock edge                    longer than L;       every input, both edges
+                                                 0 ns fails
+load on each output                              5 fF                 larger: a buffer beside
+                                                                      the macro
 rst pulse                                        1.5 ns at least      released at a clock edge
 clock cycles after sleep rises, before a stop    12
 clock stop, no search in flight                  any length           high or low
@@ -61,13 +66,31 @@ first answer after sleep falls                   4 cycles at most     3.62 to 3.
 answer after acceptance, nothing queued          4 clock edges        mvalid at the 4th edge
 ================================================ ==================== ==========================
 
-The inputs are captured by the input controller, a standard-cell block that is timed with these
-budgets at its slow and fast library corners with a 5 % derate (see "The input controller"). Drive
-every input from logic clocked by either edge of clk, so that it settles at most 0.5 ns after the
-edge and stays until the next one. Paths between opposite edges get the short phase, 2.25 ns at
-the duty extremes. The routed controller meets these budgets with 0 ns of slack at the slow library
-(1.08 V, 125 C) and at the fast library (1.32 V, -40 C), at the worse of 45 % and 55 % duty, in the
-CI run of commit d53de84; the zero is the word-line latch, which borrows time by design.
+The inputs are captured by the input controller, a standard-cell block. It is clocked by clkg, the
+clock that the power controller's clock gate passes on to the core and the controller, and clkg
+reaches the controller's registers through the controller's own clock tree. The registers therefore
+see each edge of clk later by L, the clock gate's lag plus the tree's mean latency. The gate lags
+clk by 0.18 to 0.19 ns at ff_hot and by 0.35 ns at ss_cold (search bench at those two corners,
+transistor level, run on commit 9b2e6b4). The tree's mean latency is 0.37 ns at the fast library
+(1.32 V, -40 C) and 0.87 ns at the slow library (1.08 V, 125 C) (the routed controller, OpenSTA, same
+commit). L is their sum: 0.55 ns at the fast end (ff_hot with the fast library) and 1.22 ns at the
+slow end (ss_cold with the slow library). The flow times the input budgets from the registers' clock,
+with a 5 % derate at both libraries (see "The input controller"): an input may change at the edge of
+that clock and must settle 0.5 ns after it. At the pins, each input therefore changes in the window
+from L to L + 0.5 ns after an edge of clk. A 0 ns hold fails: an input that changes right after an
+edge of clk reaches the registers before that edge does, and the controller can take it at that
+edge as the next request. Give the macro's clk pin an insertion delay of L when the chip's clock
+tree is built, so that the pin's edges lead the clock of the logic that drives the inputs by L; that
+logic then settles its outputs within 0.5 ns of its own edge and holds them 0 ns after it. Paths
+between opposite edges get the short phase, 2.25 ns at the duty extremes. The routed controller
+meets its budgets with 0 ns of slack at the slow library and at the fast library, at the worse of 45
+% and 55 % duty, in the CI run of commit d53de84; the zero is the word-line latch, which borrows
+time by design.
+
+Every output (match, hit, mvalid and ready) is driven by an isolation gate and a small inverter in
+the power controller, sized for a load of 5 fF and the pin. All the figures of this datasheet come
+from benches with 5 fF on each output; a larger load, a long route for instance, is driven through
+a buffer placed beside the macro.
 
 Operation
 ---------
@@ -806,8 +829,9 @@ request.
      - on an accepted write and its word line, open bit and wen at every edge
 
 It is timed with a 5 ns clock at both duty extremes of the pins, 45 % and 55 %, so that paths
-between opposite edges have the short phase of 2.25 ns, with the input and output budgets of the
-timing table and a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+between opposite edges have the short phase of 2.25 ns, with input and output budgets of 0 to 0.5
+ns from the mean clock arrival at its registers (which the timing table refers to clk through L) and
+a 5 % derate, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries. Its power comes from OpenSTA at the typical library with the switching activity of a
 gate-level simulation of the routed netlist, with a new key at every edge and with the clock running
 and no request. Its routed netlist passes the controller's directed test in a zero-delay gate

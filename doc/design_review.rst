@@ -416,3 +416,21 @@ A review of the plan after the specification found the cases below.
      - the strip and core budgets cannot be drawn
      - budgets of 80 um, 30 um and 15,000 um2, for the drawn periphery
      - *not covered yet*
+
+A review of the datasheet after the lean controller found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DS1
+     - A 0 ns input hold at the pins, though inputs are captured L (0.55 to 1.22 ns) after clk;
+       no output load named.
+     - wrong answers
+     - budgets referred to L; 5 fF named
+     - search (clkg lag), ctrl_flow (tree latency)
