@@ -429,7 +429,7 @@ A review of the datasheet after the lean controller found the case below.
      - fix
      - covered by
    * - DS1
-     - A 0 ns input hold at the pins, though inputs are captured L (0.55 to 1.22 ns) after clk;
+     - A 0 ns input hold at the pins, though inputs are captured L (0.55 to 1.21 ns) after clk;
        no output load named.
      - wrong answers
      - budgets referred to L; 5 fF named

@@ -48,6 +48,8 @@ set_timing_derate -late 1.05
 # it, so each input gets a delay from both edges. The minimum of 0 assumes no hold time from the
 # source. init is released at a clock edge by the wake counter, so its recovery and removal are
 # timed like any other input. Outputs must be valid 0.5 ns before the next edge of either kind.
+# Both are referred to the registers' mean clock arrival, which lags the macro's clk pin by the
+# power controller's clock gate and this tree; the datasheet's timing table gives the pins' window.
 set inputs [get_ports {init sleep sreq key[*] we waddr[*] wdata[*]}]
 set outputs [all_outputs]
 foreach clock $clocks {
