@@ -92,10 +92,6 @@ bwake wake_supply 0 v=-i(vdut)*u(v(init)-{vdd/2})*u({vdd/2}-v(sleep))
 .meas tran vddv_drop_max max par('v(vdd)-v(vddv)') from=10n to=20n
 .meas tran t_power_on_init trig v(rst) val={vdd/2} fall=1 targ v(init) val={vdd/2} fall=1
 
-* lag of clkg behind clk while awake, where the controller's clock tree starts
-.meas tran clkg_lag_rise trig v(clk) val={vdd/2} rise=1 td=10n targ v(clkg) val={vdd/2} rise=1 td=10n
-.meas tran clkg_lag_fall trig v(clk) val={vdd/2} fall=1 td=10n targ v(clkg) val={vdd/2} fall=1 td=10n
-
 * power-down entry with idle just after a rising edge, last clkg high phase
 .meas tran t_pd_clear trig v(sleep) val={vdd/2} fall=1 targ v(xdut.pd) val={vdd/2} fall=1
 .meas tran clkg_last_high trig v(clkg) val={vdd/2} rise=6 targ v(clkg) val={vdd/2} fall=6
